@@ -1,0 +1,5 @@
+//! Devices, contacts and taps that cells are drawn from.
+
+pub mod contact;
+pub mod mos;
+pub mod tap;

@@ -1,0 +1,190 @@
+//! SKY130 layers, the logic rules the generators draw to, and device names.
+
+use crate::geometry::Coord;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Layer {
+    Nwell,
+    Diff,
+    Tap,
+    Poly,
+    Licon,
+    Li,
+    Mcon,
+    Met1,
+    Via1,
+    Met2,
+    Nsdm,
+    Psdm,
+    Npc,
+    Lvtn,
+    LiLabel,
+    Met1Label,
+    Met1Pin,
+    Met2Label,
+    Met2Pin,
+    Boundary,
+}
+
+impl Layer {
+    pub const ALL: [Layer; 20] = [
+        Layer::Nwell,
+        Layer::Diff,
+        Layer::Tap,
+        Layer::Poly,
+        Layer::Licon,
+        Layer::Li,
+        Layer::Mcon,
+        Layer::Met1,
+        Layer::Via1,
+        Layer::Met2,
+        Layer::Nsdm,
+        Layer::Psdm,
+        Layer::Npc,
+        Layer::Lvtn,
+        Layer::LiLabel,
+        Layer::Met1Label,
+        Layer::Met1Pin,
+        Layer::Met2Label,
+        Layer::Met2Pin,
+        Layer::Boundary,
+    ];
+
+    /// GDS layer and datatype.
+    pub fn gds(self) -> (i16, i16) {
+        match self {
+            Layer::Nwell => (64, 20),
+            Layer::Diff => (65, 20),
+            Layer::Tap => (65, 44),
+            Layer::Poly => (66, 20),
+            Layer::Licon => (66, 44),
+            Layer::Li => (67, 20),
+            Layer::Mcon => (67, 44),
+            Layer::Met1 => (68, 20),
+            Layer::Via1 => (68, 44),
+            Layer::Met2 => (69, 20),
+            Layer::Nsdm => (93, 44),
+            Layer::Psdm => (94, 20),
+            Layer::Npc => (95, 20),
+            Layer::Lvtn => (125, 44),
+            Layer::LiLabel => (67, 5),
+            Layer::Met1Label => (68, 5),
+            Layer::Met1Pin => (68, 16),
+            Layer::Met2Label => (69, 5),
+            Layer::Met2Pin => (69, 16),
+            Layer::Boundary => (235, 4),
+        }
+    }
+
+    pub fn from_gds(layer: i16, datatype: i16) -> Option<Layer> {
+        Layer::ALL.into_iter().find(|l| l.gds() == (layer, datatype))
+    }
+
+    /// Label layer that names a net drawn on this layer.
+    pub fn label(self) -> Option<Layer> {
+        match self {
+            Layer::Li => Some(Layer::LiLabel),
+            Layer::Met1 => Some(Layer::Met1Label),
+            Layer::Met2 => Some(Layer::Met2Label),
+            _ => None,
+        }
+    }
+}
+
+/// Database units per micron.
+pub const DBU_PER_UM: Coord = 1000;
+
+pub fn um(value: f64) -> Coord {
+    (value * DBU_PER_UM as f64).round() as Coord
+}
+
+pub fn to_um(value: Coord) -> f64 {
+    value as f64 / DBU_PER_UM as f64
+}
+
+/// Logic design rules used by the generators, in nm.
+pub mod rules {
+    use crate::geometry::Coord;
+
+    pub const DIFF_WIDTH: Coord = 150;
+    pub const DIFF_SPACE: Coord = 270;
+    pub const TAP_AREA_MIN: Coord = 70_110;
+    pub const POLY_WIDTH: Coord = 150;
+    pub const POLY_SPACE: Coord = 210;
+    pub const POLY_ENDCAP: Coord = 130;
+    pub const POLY_DIFF_SPACE: Coord = 75;
+    pub const POLY_TAP_SPACE: Coord = 55;
+    pub const DIFF_EXTENSION: Coord = 250;
+
+    pub const LICON: Coord = 170;
+    pub const LICON_SPACE: Coord = 170;
+    pub const LICON_DIFF_ENCLOSURE: Coord = 40;
+    pub const LICON_DIFF_ENCLOSURE_ONE: Coord = 60;
+    pub const LICON_TAP_ENCLOSURE_ONE: Coord = 120;
+    pub const LICON_GATE_SPACE: Coord = 55;
+    pub const LICON_POLY_ENCLOSURE: Coord = 50;
+    pub const LICON_POLY_ENCLOSURE_ONE: Coord = 80;
+    pub const POLY_LICON_NDIFF_SPACE: Coord = 190;
+    pub const POLY_LICON_PDIFF_SPACE: Coord = 235;
+    pub const NPC_ENCLOSURE: Coord = 100;
+    pub const NPC_WIDTH: Coord = 270;
+
+    pub const LI_WIDTH: Coord = 170;
+    pub const LI_SPACE: Coord = 170;
+    pub const LI_AREA_MIN: Coord = 56_100;
+    pub const LI_LICON_ENCLOSURE_ONE: Coord = 80;
+
+    pub const MCON: Coord = 170;
+    pub const MCON_SPACE: Coord = 190;
+    pub const MET1_MCON_ENCLOSURE: Coord = 30;
+    pub const MET1_MCON_ENCLOSURE_ONE: Coord = 60;
+    pub const MET1_WIDTH: Coord = 140;
+    pub const MET1_SPACE: Coord = 140;
+    pub const MET1_AREA_MIN: Coord = 83_000;
+
+    pub const VIA1: Coord = 150;
+    pub const VIA1_SPACE: Coord = 170;
+    pub const MET1_VIA1_ENCLOSURE: Coord = 55;
+    pub const MET1_VIA1_ENCLOSURE_ONE: Coord = 85;
+    pub const MET2_VIA1_ENCLOSURE: Coord = 55;
+    pub const MET2_VIA1_ENCLOSURE_ONE: Coord = 85;
+    pub const MET2_WIDTH: Coord = 140;
+    pub const MET2_SPACE: Coord = 140;
+    pub const MET2_AREA_MIN: Coord = 67_600;
+
+    pub const NWELL_WIDTH: Coord = 840;
+    pub const NWELL_SPACE: Coord = 1270;
+    pub const NWELL_PDIFF_ENCLOSURE: Coord = 180;
+    pub const NWELL_NDIFF_SPACE: Coord = 340;
+    pub const IMPLANT_DIFF_ENCLOSURE: Coord = 125;
+    pub const IMPLANT_WIDTH: Coord = 380;
+    pub const IMPLANT_SPACE: Coord = 380;
+    pub const LVTN_WIDTH: Coord = 380;
+}
+
+/// Device models of the kit that the project draws.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum MosKind {
+    Nlvt,
+    Plvt,
+}
+
+impl MosKind {
+    pub fn model(self) -> &'static str {
+        match self {
+            MosKind::Nlvt => "sky130_fd_pr__nfet_01v8_lvt",
+            MosKind::Plvt => "sky130_fd_pr__pfet_01v8_lvt",
+        }
+    }
+
+    pub fn min_width(self) -> Coord {
+        420
+    }
+
+    pub fn min_length(self) -> Coord {
+        match self {
+            MosKind::Nlvt => 150,
+            MosKind::Plvt => 350,
+        }
+    }
+}

@@ -4,11 +4,13 @@ use std::process::ExitCode;
 use doorport_tiler::layout::Library;
 use doorport_tiler::netlist::write_spice;
 use doorport_tiler::regfile::{array, bitcell, MAX_WORDS, MIN_WORDS};
-use doorport_tiler::write_atomic;
+use doorport_tiler::write_all_atomic;
 
 const USAGE: &str = "usage: doorport-tiler regfile --words N --out DIR";
 
 struct Options {
+    /// Checked now, used once the tiler builds the block; the cells written so far do not depend on it.
+    #[allow(dead_code)]
     words: usize,
     out: PathBuf,
 }
@@ -42,8 +44,7 @@ fn parse(args: &[String]) -> Result<Options, String> {
 }
 
 /// Every file of the block, built in memory before anything is written.
-fn build(options: &Options) -> Vec<(PathBuf, Vec<u8>)> {
-    let _ = options.words;
+fn build(_options: &Options) -> Vec<(PathBuf, Vec<u8>)> {
     let params = bitcell::Params::default();
     let small = array::ArrayParams {
         rows: 2,
@@ -74,19 +75,14 @@ fn build(options: &Options) -> Vec<(PathBuf, Vec<u8>)> {
     files
 }
 
-fn write(out: &Path, files: &[(PathBuf, Vec<u8>)]) -> Result<(), String> {
-    for (path, bytes) in files {
-        let path = out.join(path);
-        let folder = path.parent().unwrap();
-        std::fs::create_dir_all(folder).map_err(|e| format!("cannot create {}: {e}", folder.display()))?;
-        write_atomic(&path, bytes).map_err(|e| format!("cannot write {}: {e}", path.display()))?;
-    }
-    Ok(())
+fn write(out: &Path, files: Vec<(PathBuf, Vec<u8>)>) -> Result<(), String> {
+    let files: Vec<(PathBuf, Vec<u8>)> = files.into_iter().map(|(path, bytes)| (out.join(path), bytes)).collect();
+    write_all_atomic(&files).map_err(|e| format!("cannot write {e}"))
 }
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
-    let result = parse(&args).and_then(|options| write(&options.out, &build(&options)));
+    let result = parse(&args).and_then(|options| write(&options.out, build(&options)));
     match result {
         Ok(()) => ExitCode::SUCCESS,
         Err(message) => {

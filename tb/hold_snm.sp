@@ -11,10 +11,10 @@ vrbl rbl 0 {vdd}
 vwwl wwl 0 0
 vrwl rwl 0 0
 
-* storage node drive
-* The sweep runs 0 to 1 and the E sources scale it to the corner's supply, because .control cannot read {vdd}.
-* Each node is reached through a resistor that is toggled between 1 mohm and 1 Pohm, so one instance
-* (and one mismatch draw) serves both halves of the butterfly.
+* storage node force
+* The sweep runs from 0 to 1 and the E sources scale it to the supply, because .control cannot read {vdd}.
+* Each node is forced through a resistor that alter switches between 1 mOhm and 1 POhm. We keep a single
+* instance for both halves of the butterfly because a second one would draw its own mismatch.
 vsweep sweep 0 0
 eforce_q force_q 0 sweep 0 {vdd}
 eforce_qb force_qb 0 sweep 0 {vdd}
@@ -24,12 +24,14 @@ rforce_qb force_qb xdut.qb 1e15
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+set numdgt=10
 
+* force Q
 alter rforce_q = 1e-3
 dc vsweep 0 1 1e-3
 wrdata hold_q.txt v(xdut.q) v(xdut.qb)
 
+* force QB
 alter rforce_q = 1e15
 alter rforce_qb = 1e-3
 dc vsweep 0 1 1e-3

@@ -68,7 +68,7 @@ def rotated(points):
     """(v, u) with v = (x - y)/sqrt 2 across the butterfly and u = (x + y)/sqrt 2 along it, v rising."""
     turned = sorted(((x - y) / ROOT2, (x + y) / ROOT2) for x, y in points)
     if any(later[0] <= earlier[0] for earlier, later in zip(turned, turned[1:])):
-        raise CurveError("a transfer curve turns back on itself, so it is not a falling inverter characteristic")
+        raise CurveError("a transfer curve turns back on itself and is not a falling inverter characteristic")
     return turned
 
 
@@ -125,10 +125,10 @@ class Butterfly:
             signs, runs = signs[:-1], runs[:-1]
         if signs != [1, -1]:
             pattern = " ".join("+-"[sign < 0] for sign in signs) or "none"
-            raise CurveError(f"the curves do not form two lobes (lobe signs: {pattern}), so the cell is not bistable")
+            raise CurveError(f"the curves do not form two lobes (lobe signs: {pattern}) and the cell is not bistable")
         q0_run, q1_run = runs
         if q0_run[1] == 0 or q1_run[2] == len(self.gap) - 1:
-            raise CurveError("a lobe runs to the end of the sweep without closing, so a sweep is cut short")
+            raise CurveError("a lobe is still open at the end of the sweeps, which stop before a stable point")
         return q0_run[1:], q1_run[1:]
 
     def metastable(self):

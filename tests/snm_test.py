@@ -203,6 +203,13 @@ class Refused(Folder):
         force_q.write_text("\n".join(force_q.read_text().split("\n")[:900]) + "\n")
         self.assertRefused(force_q, force_qb, says="not the same supply")
 
+    def test_sweeps_stop_short(self):
+        # Both sweeps end at 1.0 V on a 1.2 V cell, so their spans agree but neither stable point is reached.
+        force_q, force_qb = self.good_pair()
+        for path in (force_q, force_qb):
+            path.write_text("\n".join(path.read_text().split("\n")[:1002]) + "\n")
+        self.assertRefused(force_q, force_qb, says="still open")
+
     def test_force_misses_cell(self):
         # QB stays put while Q is swept, as when xdut.q names no net of the cell.
         force_q, force_qb = self.good_pair()
@@ -229,9 +236,9 @@ class Simulated(unittest.TestCase):
         files = folder / "hold_q.txt", folder / "hold_qb.txt"
         rotated = snm.margins(*files, method="rotated")
         square = snm.margins(*files, method="square")
-        for along, across in zip(rotated, square):
-            self.assertTrue(math.isfinite(along) and along > 0)
-            self.assertAlmostEqual(along / across, 1.0, delta=0.03)
+        for by_diagonal, by_square in zip(rotated, square):
+            self.assertTrue(math.isfinite(by_diagonal) and by_diagonal > 0)
+            self.assertAlmostEqual(by_diagonal / by_square, 1.0, delta=0.03)
         return rotated
 
     def test_typical(self):
@@ -239,7 +246,7 @@ class Simulated(unittest.TestCase):
         self.assertAlmostEqual(q0, q1, delta=0.5)
 
     def test_mismatch_sample(self):
-        q0, q1 = self.compare(CASES / "sample1")
+        q0, q1 = self.compare(CASES / "sample21")
         self.assertGreater(abs(q0 - q1), 10)
 
     def test_script_output(self):

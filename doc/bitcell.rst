@@ -1,0 +1,136 @@
+regfile_bitcell
+===============
+
+The bitcell is an 8T cell. Two cross-coupled inverters hold the bit on ``Q``
+and ``QB``, two access devices connect them to ``WBL`` and ``WBLB`` while
+``WWL`` is high, and a two-device read stack pulls ``RBL`` low while ``RWL`` is
+high and ``Q`` holds a 1. Reads never disturb the storage nodes, so the hold
+noise margin is also the read margin. Every device is drawn under the logic
+rules of the kit, lvt throughout.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Direction
+     - Description
+   * - WBL, WBLB
+     - met2, vertical
+     - input
+     - Write bitlines, driven to full swing during a write
+   * - RBL
+     - met2, vertical
+     - output
+     - Read bitline, precharged high, pulled low when ``Q`` is 1
+   * - WWL, RWL
+     - met1, horizontal
+     - input
+     - Write and read wordlines
+   * - VDD, VSS
+     - met1 rails on the top and bottom edges
+     - supply
+     - 1.2 V and ground
+
+``Q`` and ``QB`` are labelled on li1, so a bench can probe ``xdut.q`` and
+``xdut.qb``.
+
+Devices
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W/L (um)
+   * - pull_up_a, pull_up_b
+     - pfet_01v8_lvt
+     - 0.42/0.50
+   * - pull_down_a, pull_down_b
+     - nfet_01v8_lvt
+     - 0.42/0.15
+   * - write_access_a, write_access_b
+     - nfet_01v8_lvt
+     - 0.42/0.15
+   * - read_driver (gate ``Q``), read_access (gate ``RWL``)
+     - nfet_01v8_lvt
+     - 0.84/0.15
+
+Layout
+------
+
+The tile is 3.96 um along the wordlines and 2.845 um along the bitlines. The
+storage nMOS share one strip (WBL, access, Q, pull-down, VSS, pull-down, QB,
+access, WBLB) with vertical poly, and the read stack has its own 0.84 um strip
+to the right of it. The two pull-ups sit above in one strip, each centred over
+its pull-down, so each gate column runs straight from the nMOS to the pMOS and
+widens to 0.5 um over the p-diffusion. The gap between the strips carries the
+cross-coupling on li1: ``Q`` on the lower track, ``QB`` on the upper one, each
+with a poly contact placed so that the li of one net clears the contacts of the
+other. A poly branch carries ``Q`` over the end of the storage strip to the
+read driver.
+
+``WWL`` is contacted on both access gates below the storage strip, and ``RWL``
+on the read access gate above the read strip. Each bitline lands through
+licon, mcon and via1 on its own met2 line. VSS runs along the bottom edge and
+VDD along the top edge, each 0.295 um wide, so a row mirrored about its long
+edge shares the rail with its neighbour. The n-well covers the top 0.84 um of
+the tile and LVTN covers all of it.
+
+Each tile carries its own p+ substrate tap (under the read strip, on the VSS
+drop) and n+ well tap (at the top right, on the VDD rail), because Magic's
+full rules check the latch-up distance of a lone cell. No shape reaches past
+the tile, and no contact is shared across an edge. Shapes that meet an edge
+(rails, wordlines, bitlines, n-well, implants and LVTN) merge with the same
+shape of a mirrored neighbour, and every other shape keeps half of its spacing
+rule from the edge. ``regfile_bitcell_2x2`` places the tile in all four
+orientations (R0, MY, MX, R180) and is signed off with the bitcell.
+
+Results
+-------
+
+Figures of the extracted cell, at 1.2 V. The mismatch runs use the sign-off's
+fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 30 32
+
+   * - Figure
+     - Value
+     - Run
+   * - Area (``bitcell_area``, at most 12 um2)
+     - 11.27 um2
+     - ``signoff run signoff/regfile.toml``
+   * - Hold noise margin, worst of 50 samples at tt and 27 C (``hold_snm``,
+       at least 100 mV)
+     - 467.2 mV (mean 488.0 mV, sigma 7.8 mV)
+     - ``signoff run signoff/regfile.toml``
+   * - Hold noise margin, worst of 50 samples per corner
+     - ss_hot 463.9, ff_cold 478.0, sf 428.3, fs 381.6 mV
+     - ``signoff sim signoff/regfile.toml hold --corner C --samples 50``
+   * - Read current into RBL (RBL, RWL and Q at 1.2 V)
+     - ss_hot 68.7, tt 97.1, ff_cold 138.7, sf 118.8, fs 76.2 uA
+     - ``signoff sim signoff/regfile.toml ports --corner C``
+   * - Write trip point (WBL level that flips a stored 1, WWL high)
+     - ss_hot 395, tt 431, ff_cold 458, sf 564, fs 311 mV
+     - same
+   * - Wiring capacitance
+     - 4.98 fF
+     - ``signoff run signoff/regfile.toml`` (pex)
+
+The hold margin is lowest at fs, where the pull-ups are strongest against the
+pull-downs. Note that the read current is higher at sf than at fs, so in the
+kit's combined models the nMOS is the fast device at the corner named sf (see
+R9 of the design review). The write trip point is lowest at fs as well, and
+still leaves more than 300 mV between a driven-low WBL and the trip point.
+
+The read current is not simulated by the sign-off, so it was checked once
+against a second simulation. ``tb/read_stack_alone.sp`` runs the two read
+devices alone on the kit's combined library at tt and 27 C and gives
+97.12 uA, the same as the extracted cell's 97.12 uA to four digits. The
+extraction adds only capacitance to this cell, so the two agree.

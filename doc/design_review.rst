@@ -1,0 +1,225 @@
+Design review
+=============
+
+The register file sits between the cyclic ADC and the cyclic DAC of the
+arithmetic cell and holds 4 to 16 words of 8 bits, with one write port and one
+read port. The residue stage is the times-two step of the cyclic ADC, built on
+the shared-bias op-amp pair. The table below lists each case in which the plan
+in the architecture would have failed, the fix we took, and the run that must
+show the fix works. Rows R1 to R9 keep the numbering of the design review of
+the architecture.
+
+So far the 8T bitcell ``regfile_bitcell`` and the mirrored 2x2 array
+``regfile_bitcell_2x2`` are built. Both are clean in DRC and LVS, and the
+bitcell is clean in the KLayout deck and in Magic's full rules. The bitcell
+measures 3.96 um by 2.845 um (11.27 um2 against the 12 um2 of
+``bitcell_area``). Its extracted netlist is run by ``tb/hold_snm.sp`` over 50
+fixed-seed mismatch samples for ``hold_snm``, and ``tb/snm.py`` takes the
+margin by the rotated-axes method with a square search as a second method.
+The periphery, the tiler, the 8x8 block, the read, pattern and leakage
+benches, the Liberty, the Verilog, the faults and the residue stage are not
+built yet, and they are held on the pending list.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With the addresses in rising-edge flops, the flop outputs move about
+       0.49 ns after the edge at ss and 85 C while the wordline gates are
+       already open. The previous word's RWL and WWL then pulse for 342 ps
+       (ff, -40 C) to 555 ps (ss, 85 C), which is enough to discharge a read
+       bitline or flip a cell, so a read returns the old word and a write
+       lands in the old word as well.
+     - serious
+     - WE, WADDR and RADDR go into latches that are transparent while CLK is
+       low, so the decode settles before the rising edge. WDATA stays in
+       rising-edge flops. The latches take a later clock tap than the
+       wordline gates, so the gates close before the latches open (see C1
+       for the rising edge).
+     - Pattern bench on the extracted 8x8 block for ``write_read`` and
+       ``write_read_coverage`` at every corner and temperature, with
+       back-to-back cycles to different words with opposite data, a read of
+       the word written the cycle before, and WE falling while WADDR and
+       WDATA move. Not built yet.
+   * - R2
+     - At ss and 85 C, shrinking one read-stack device to 0.42 um raises the
+       time from RWL to RBL at 0.6 V from 170 ps to 245 to 252 ps, and
+       shrinking both raises it to 323 ps. The read is planned at about 2.4 ns
+       against 4 ns, so a fault aimed at ``read_access`` could never fail.
+     - serious
+     - The read bench also prints the bitline time (RWL at 50 % to the sense
+       output at 50 %), and our own binding row in ``signoff/regfile.toml``
+       holds it at ss and 85 C to the bitline allotment of the read budget.
+       The allotment is the first extracted figure plus 20 %, written down
+       with its run and then locked. The fault names that row. A second
+       fault shrinks the read stack in the layout alone and must fail LVS.
+       No fault entry is aimed at ``read_access``. Such an entry would stay
+       open, a release run allows nothing open but a spec row out of reach,
+       and we will not slow the design to make that row catch the fault.
+     - ``faults:read_stack_min_width`` against the bitline-time row, and the
+       layout-only read-stack fault against LVS. Not built yet.
+   * - R3
+     - The first read budget of 1.1 ns counted too few stages. With FO4 at
+       0.25 ns (ss, 85 C, PMOS at L = 0.35 um), the flop, predecoder, gate,
+       driver, bitline, sense, latch and output driver take 12 to 15 gate
+       delays, 3.2 to 3.9 ns before extraction, and a CLK high phase sized
+       from 1.1 ns would latch a precharged bitline.
+     - serious
+     - Latched addresses take the flop and predecoder out of the read path,
+       which leaves 9 gate delays (about 2.4 ns). Read-path PMOS keep
+       L = 0.35 um. The datasheet, the Liberty (as a minimum pulse width)
+       and the bench clock state a minimum CLK high time. FO4 and the chain
+       are measured before the periphery is drawn, and the budget is redone
+       from those figures.
+     - Read bench on the extracted 8x8 block for ``read_access`` at
+       ``ss_hot``, and an FO4 run at ss and 85 C recorded in the datasheet.
+       Not built yet.
+   * - R4
+     - Every ngspice run spends about 10 s loading the kit's models, and every
+       mismatch sample is its own run. The first limits asked for 269 runs,
+       about 49 core-minutes of model loading alone before any pattern, DRC,
+       LVS or extraction.
+     - serious
+     - The 200-sample stretch row was removed from the limits. The
+       budget counts runs (50 hold, 12 pattern, 5 read, 1 leakage, plus the
+       faults' copies) and caps a pattern run at 2 minutes of one core. The
+       4-word and 16-word blocks join the same CI run only if the measured
+       total still fits.
+     - CI time and run count of each sign-off. The measured figures are in
+       the budget document (``doc/budget.rst``). The 50 hold samples of this
+       landing exist. The pattern, read and leakage runs are not built yet.
+   * - R5
+     - With the summing node on a single common-source device followed by a
+       second common-source stage, the op-amp gain is about +3000. The loop
+       through Cf then has a gain of about +1400, so at Vin = VCM + 0.1 V the
+       output runs to a rail.
+     - serious
+     - Each op-amp is a differential pair with one gate at VCM and the
+       summing node on the gate whose path through both stages inverts,
+       followed by a common-source stage with Miller compensation.
+     - Residue bench for ``residue_error``, and a loop-stability bench at
+       feedback factors of 1 and 0.35 at ``ff_cold`` and ``ss_hot``. Not
+       built yet.
+   * - R6
+     - The virtual ground sits at VCM plus the input pair's offset, 1.8 mV at
+       one sigma (worst 4.4 mV over 40 seeds) for a 20/1 lvt pair at 10 uA.
+       This puts the residue off by 1.9 LSB at one sigma, and by 31 LSB at
+       fs if VCM is a fixed voltage set at tt.
+     - serious
+     - Each op-amp is auto-zeroed while its capacitors sample, so the offset
+       is stored on them and cancelled. The op-amp must then be stable at a
+       feedback factor of 1. The reference that Cs is switched to is
+       corrected by C4.
+     - ``residue_error_mismatch`` (20 fixed-seed samples at ``tt``) and the
+       loop-stability bench. Not built yet.
+   * - R7
+     - A minimum switch at the summing node injects 0.144 fC (1.31 mV on
+       250 fF), the 20/1 input devices drop the feedback factor to about
+       0.35, the second stage loses 17 dB of gain at VCM + 0.5 V, and small
+       MIM capacitors mismatch by more than a quarter LSB. The terms add up
+       to 1.9 to 2.4 mV against 0.98 mV while ``dc_gain`` still passes at
+       the operating point.
+     - serious
+     - Cs = Cf of at least 0.5 pF each (at least 56 um2 per capacitor), a
+       half-size dummy on the summing-node switch, the span centred on VCM,
+       at least 70 dB over the whole output range, and a budget whose terms
+       add up to 0.9 mV. C3 shows that the noise term does not fit this
+       budget.
+     - ``residue_error`` at every corner, ``residue_error_mismatch``, and a
+       gain-versus-output bench held to 70 dB by our own row. Not built yet.
+   * - R8
+     - At tt and 27 C the bitcell takes about 68 pA per bit, which leaves
+       about 2 nA for the whole periphery of the 8x8 block under the 100 pA
+       stretch limit. An idle-off lvt PMOS at L = 0.5 um leaks 263 pA per um
+       of width, and the 16 wordline drivers alone add about 66 pA per bit.
+       The estimate is 200 to 400 pA per bit.
+     - moderate
+     - Idle-off PMOS outside the read path use L = 1 um, which leaks about
+       twelve times less. The read-path drivers keep L = 0.35 um for speed,
+       and the miss of the stretch row is recorded with its figure.
+     - Leakage bench on the extracted 8x8 block for ``leakage_per_bit`` at
+       ``tt``, printed on every sign-off. Not built yet.
+   * - R9
+     - In the kit's combined models the corner named sf gives 107 uA for a
+       0.42/0.15 lvt NMOS against 86 uA at tt, and fs gives 65 uA, the
+       reverse of the comments in the model file. A case argued to be worst
+       at "fast N, slow P" would be run at the wrong corner.
+     - note
+     - Corners are named as the kit names them. Any statement of which
+       device is fast at a skewed corner comes from a device sweep.
+     - The corner list of the specification uses the kit's names (``sf``,
+       ``fs``) and exists. The device sweep in the datasheet is not built
+       yet.
+   * - C1
+     - The address latches take the later clock tap, two inverters after the
+       wordline gates, so at ss and 85 C they close about 0.5 ns after the
+       gates open. An address that changes just after the rising edge (a
+       controller flop on the same CLK) is then taken while the wordline is
+       high, two read wordlines fire in one high phase, and RDATA becomes
+       the OR of two words. A pattern that moves its inputs only in the low
+       phase never shows this.
+     - serious
+     - The address latches are transparent only while both the early and the
+       late clock taps are low, so they close on the early tap and open on
+       the late one. The datasheet and the Liberty publish a hold time.
+     - Our own row ``late_address_capture``, a pattern run with WE, WADDR,
+       WDATA and RADDR changed at the published hold time after the rising
+       edge, at ``ss_hot`` and ``ff_cold``. Not built yet.
+   * - C2
+     - No minimum CLK low time or decode setup time is published. With a
+       1 ns low phase at ss and 85 C, the latches open late on the later tap
+       and the decode of the new address has not settled at the rising edge,
+       so the old word stays selected for about 0.5 ns while a read bitline
+       discharges in 0.17 ns.
+     - serious
+     - A minimum CLK low time and setup times for WE and the addresses are
+       published, characterised so that no unselected wordline pulses and
+       the read bitlines precharge fully.
+     - Our own row ``short_low_phase``, a pattern run with CLK low for the
+       published minimum time and every input at its setup time, at
+       ``ss_hot`` and ``ff_cold``. Not built yet.
+   * - C3
+     - Sampling on Cs + Cf leaves sqrt(2kT/C) at the output with C = Cs = Cf.
+       At 0.5 pF this is sqrt(2 x 1.380649e-23 x 300 / 0.5e-12) = 0.129 mV
+       rms at 300 K and 0.141 mV rms at 358 K, so 0.42 mV at three sigma and
+       85 C. With the other three lines at 0.8 mV the total is at least
+       1.22 mV against 0.98 mV. A transient has no thermal noise, so the
+       residue rows can pass with capacitors that are too small.
+     - serious
+     - Noise gets its own budget line at three sigma and 85 C, op-amp noise
+       included. Cs and Cf are raised until the total closes, starting near
+       2 pF each. At 2 pF kT/C alone is 0.070 mV rms at 358 K (0.21 mV at
+       three sigma), which still gives 1.01 mV with the other lines as they
+       stand, so every line is worked out again at the new size.
+     - Noise analysis of the residue stage at 85 C against the noise line.
+       Not built yet.
+   * - C4
+     - The plan switches Cs both to a reference set by the bit and to the
+       VCM line, and gives D no levels. Following the VCM line, Vin =
+       VCM - 0.2 V gives 2 Vin - VCM = VCM - 0.4 V, outside the span of
+       VCM +/- 0.25 V. The correct residue is VCM - 0.15 V, with Cs at
+       VCM - 0.25 V.
+     - serious
+     - Cs switches to VCM + D VREF, with D = +1 or -1 and VREF = 0.25 V.
+     - Residue bench for ``residue_error`` swept over the whole input span
+       from VCM - 0.25 V to VCM + 0.25 V. Not built yet.
+
+Second review
+-------------
+
+Cases C1 to C4 were entered from a second reading of the plan and the
+specification, and nothing was simulated for them. The parts they concern are
+not built, so each case stays on the pending list until its part is built and
+simulated. C1 and C2 are held as the register file's rows
+``late_address_capture`` and ``short_low_phase`` until its periphery and the
+pattern bench exist, and C3 and C4 are held under the residue stage
+(``residue:*``).

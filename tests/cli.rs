@@ -1,0 +1,172 @@
+mod common;
+
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+use common::Scratch;
+
+const BINARY: &str = env!("CARGO_BIN_EXE_doorport-tiler");
+
+const EXPECTED: [&str; 4] = [
+    "gds/regfile_bitcell.gds",
+    "gds/regfile_bitcell_2x2.gds",
+    "spice/regfile_bitcell.spice",
+    "spice/regfile_bitcell_2x2.spice",
+];
+
+fn run(args: &[&str]) -> Output {
+    Command::new(BINARY).args(args).output().expect("binary runs")
+}
+
+fn run_into(out: &Path, args: &[&str]) -> Output {
+    let out = out.to_str().unwrap();
+    let mut all: Vec<&str> = args.to_vec();
+    all.extend(["--out", out]);
+    run(&all)
+}
+
+/// Every file below `folder`, relative to it and sorted.
+fn files_under(folder: &Path) -> Vec<PathBuf> {
+    fn walk(root: &Path, folder: &Path, out: &mut Vec<PathBuf>) {
+        let Ok(entries) = std::fs::read_dir(folder) else {
+            return;
+        };
+        for entry in entries {
+            let path = entry.unwrap().path();
+            if path.is_dir() {
+                walk(root, &path, out);
+            } else {
+                out.push(path.strip_prefix(root).unwrap().to_path_buf());
+            }
+        }
+    }
+    let mut out = Vec::new();
+    walk(folder, folder, &mut out);
+    out.sort();
+    out
+}
+
+fn names(files: &[PathBuf]) -> Vec<String> {
+    files.iter().map(|f| f.to_string_lossy().into_owned()).collect()
+}
+
+fn assert_one_line_failure(output: &Output, what: &str) {
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "{what}: exit status {}", output.status);
+    assert_eq!(stderr.lines().count(), 1, "{what}: stderr is\n{stderr}");
+    assert!(stderr.ends_with('\n') && stderr.trim().len() > 1, "{what}: stderr is {stderr:?}");
+    assert!(output.stdout.is_empty(), "{what}: stdout is {:?}", String::from_utf8_lossy(&output.stdout));
+}
+
+#[test]
+fn writes_gds_and_spice() {
+    let scratch = Scratch::new("cli");
+    let out = scratch.path().join("build");
+    let output = run_into(&out, &["regfile", "--words", "8"]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(output.stderr.is_empty(), "{}", String::from_utf8_lossy(&output.stderr));
+
+    assert_eq!(names(&files_under(&out)), EXPECTED);
+    for name in EXPECTED {
+        let bytes = std::fs::read(out.join(name)).unwrap();
+        assert!(!bytes.is_empty(), "{name} is empty");
+    }
+    let spice = std::fs::read_to_string(out.join("spice/regfile_bitcell.spice")).unwrap();
+    assert!(spice.starts_with("* "), "SPICE title line missing");
+    assert!(spice.contains(".subckt regfile_bitcell WBL WBLB RBL WWL RWL VDD VSS\n"));
+}
+
+#[test]
+fn bad_arguments_fail_with_one_line_and_write_nothing() {
+    let cases: [(&str, &[&str], &str); 7] = [
+        ("too few words", &["regfile", "--words", "3", "--out", "OUT"], "outside"),
+        ("too many words", &["regfile", "--words", "17", "--out", "OUT"], "outside"),
+        ("words not a number", &["regfile", "--words", "eight", "--out", "OUT"], "number"),
+        ("words with no value", &["regfile", "--out", "OUT", "--words"], "needs a value"),
+        ("unknown block", &["rom", "--words", "8", "--out", "OUT"], "unknown block"),
+        ("unknown option", &["regfile", "--words", "8", "--colour", "blue", "--out", "OUT"], "unknown option"),
+        ("no out folder", &["regfile", "--words", "8"], "usage"),
+    ];
+    for (what, args, reason) in cases {
+        let scratch = Scratch::new("cli");
+        let out = scratch.path().join("build");
+        std::fs::create_dir(&out).unwrap();
+
+        let folder = out.to_str().unwrap();
+        let args: Vec<&str> = args.iter().map(|&a| if a == "OUT" { folder } else { a }).collect();
+        let output = run(&args);
+
+        assert_one_line_failure(&output, what);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert!(stderr.contains(reason), "{what}: stderr is {stderr}");
+        assert_eq!(std::fs::read_dir(&out).unwrap().count(), 0, "{what}: something was created");
+    }
+}
+
+#[test]
+fn unwritable_folder_fails_with_one_line() {
+    let scratch = Scratch::new("cli");
+    let blocker = scratch.path().join("file");
+    std::fs::write(&blocker, "in the way\n").unwrap();
+
+    // a folder below a regular file cannot be made, even by root
+    let output = run_into(&blocker.join("sub"), &["regfile", "--words", "8"]);
+    assert_one_line_failure(&output, "folder under a file");
+    assert_eq!(names(&files_under(scratch.path())), ["file"]);
+    assert_eq!(std::fs::read_to_string(&blocker).unwrap(), "in the way\n");
+}
+
+#[test]
+fn failed_write_leaves_no_partial_file() {
+    let scratch = Scratch::new("cli");
+    let out = scratch.path().join("build");
+
+    // A file size limit makes the first GDS write fail part way. SIGXFSZ is ignored
+    // so that the write returns EFBIG instead of killing the process.
+    let script = "trap '' XFSZ; ulimit -f 2; exec \"$0\" regfile --words 8 --out \"$1\"";
+    let output = Command::new("sh")
+        .args(["-c", script, BINARY, out.to_str().unwrap()])
+        .output()
+        .expect("sh runs");
+    assert_one_line_failure(&output, "write over the size limit");
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(stderr.contains("regfile_bitcell.gds"), "{stderr}");
+    assert_eq!(files_under(&out), Vec::<PathBuf>::new());
+}
+
+#[test]
+fn a_later_failed_write_keeps_none_of_the_earlier_files() {
+    let scratch = Scratch::new("cli");
+    let out = scratch.path().join("build");
+
+    // 10 KiB (bash counts ulimit -f in KiB) lets the bitcell's GDS through and stops the 2x2 array's
+    let script = "trap '' XFSZ; ulimit -f 10; exec \"$0\" regfile --words 8 --out \"$1\"";
+    let output = Command::new("bash")
+        .args(["-c", script, BINARY, out.to_str().unwrap()])
+        .output()
+        .expect("sh runs");
+    assert_one_line_failure(&output, "second file over the size limit");
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(stderr.contains("regfile_bitcell_2x2.gds"), "{stderr}");
+    assert_eq!(files_under(&out), Vec::<PathBuf>::new());
+}
+
+#[test]
+fn two_runs_give_the_same_bytes() {
+    let scratch = Scratch::new("cli");
+    let first = scratch.path().join("first");
+    let second = scratch.path().join("second");
+    for out in [&first, &second] {
+        let output = run_into(out, &["regfile", "--words", "8"]);
+        assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    }
+
+    let files = files_under(&first);
+    assert_eq!(names(&files), EXPECTED);
+    assert_eq!(files_under(&second), files);
+    for file in &files {
+        let a = std::fs::read(first.join(file)).unwrap();
+        let b = std::fs::read(second.join(file)).unwrap();
+        assert!(a == b, "{} differs between runs", file.display());
+    }
+}

@@ -1,0 +1,40 @@
+# doorport-tiler
+
+doorport-tiler is a Rust library that draws SKY130 layout and writes the matching SPICE netlists for a small
+set of primitives, and the blocks built from them. The first block is a register file with one write port and
+one read port, 8 bits wide and 4 to 16 words deep, which buffers the bits between the cyclic ADC and the cyclic
+DAC of a switched-capacitor arithmetic cell. The second is a shared-bias op-amp pair used as a times-two residue
+stage. Every circuit runs from 1.2 V on sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt, drawn
+under the ordinary logic rules of the kit.
+
+Each cell has a `schematic()` and a `layout()`, written apart and sharing one parameter struct, so that LVS
+compares two real descriptions. GDS and LEF are written with gds21 and lef21 at version `=3.0.0-pre.2`, the
+versions served by crates.io here; `Cargo.lock` pins them.
+
+## Commands
+
+| Command | What it does |
+| --- | --- |
+| `make` | builds the crate and writes every view that exists into `build/` (`build/gds`, `build/spice`) |
+| `make test` | runs the unit and integration tests, the margin code's tests, the build, and `signoff run signoff/regfile.toml` |
+
+The front end can also be called alone: `target/release/doorport-tiler regfile --words 8 --out build`.
+
+## Sign-off
+
+The project needs the `signoff` command of this machine image, together with ngspice, Magic, Netgen and
+KLayout and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/regfile.toml` judges what was just built
+against the locked specification in `signoff/regfile.limits.toml`. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`,
+which holds every row of the specification not met yet and every part not built yet, with its reason.
+
+## Status
+
+| Cell | State |
+| --- | --- |
+| `regfile_bitcell` | 8T bitcell, 3.96 um x 2.845 um, clean in DRC, LVS and extraction; hold noise margin over 50 mismatch samples in the sign-off |
+| `regfile_bitcell_2x2` | the bitcell mirrored in both directions, clean in DRC and LVS |
+| periphery, `regfile_8x8`, residue stage | not built yet, see `signoff/pending` |
+
+Design notes are in `doc/`: the bitcell (`doc/bitcell.rst`), the run and time budget (`doc/budget.rst`) and
+the design review table (`doc/design_review.rst`).

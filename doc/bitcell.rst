@@ -134,3 +134,9 @@ against a second simulation. ``tb/read_stack_alone.sp`` runs the two read
 devices alone on the kit's combined library at tt and 27 C and gives
 97.12 uA, the same as the extracted cell's 97.12 uA to four digits. The
 extraction adds only capacitance to this cell, so the two agree.
+
+The write trip point was checked the same way. ``tb/write_trip_check.sp``
+raises WWL on the extracted cell holding a 1 at tt and 27 C, with WBL held
+20 mV on either side of the 431 mV found by the DC sweep. After 20 ns, ``Q``
+sits at 0.15 V with WBL at 0.41 V (the cell was written) and at 1.05 V with
+WBL at 0.45 V (it was not).

@@ -1,0 +1,72 @@
+Run and time budget
+===================
+
+Every mismatch sample is its own ngspice run, so the sign-off's time grows
+with the number of runs, and each run pays for loading the models first. The
+figures below were measured on this landing, one ngspice thread per run, on
+an 8-core Xeon at 2.0 GHz. Runs limited to two cores used ``taskset -c 0,1``.
+
+Measured figures
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 20 36
+
+   * - What
+     - Time
+     - Run
+   * - Model load, the tt section as the sign-off writes it (the kit's
+       ``continuous`` and ``corners`` files), no analysis
+     - 0.2 to 0.5 s
+     - ``ngspice -b`` on the header of a hold run, three runs
+   * - Model load through ``.lib sky130.lib.spice tt``
+     - 5.7 to 9.3 s
+     - ``ngspice -b`` with only the ``.lib`` line
+   * - One hold sample (two DC sweeps of 1001 points on the extracted cell)
+     - 0.4 to 1.4 s
+     - ``ngspice -b`` on a run folder of the sign-off
+   * - ``signoff run signoff/regfile.toml``, 50 hold samples
+     - 13.7 s (8 cores), 43.9 s (``-j 2``)
+     - wall time of the whole run
+   * - ``.ci/run`` on a clean clone with an empty HOME
+     - 88 s (8 cores), 166 s (2 cores)
+     - ``bash .ci/run``; on 2 cores the release build takes 89 s and the
+       sign-off 57 s
+
+The first estimate of 10 s per model load holds only for the ``.lib`` form.
+The sign-off includes the model files directly and loads them in well under a
+second, so a hold sample costs about 1 s and the 50 samples of ``hold_snm``
+take under a minute on two cores.
+
+Runs per sign-off
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs now
+     - Runs planned for the 8x8 block
+   * - hold (``hold_snm``)
+     - 50
+     - 50
+   * - pattern (``write_read``, ``write_read_coverage``)
+     - not built
+     - 12 (4 corners at 3 temperatures)
+   * - pattern at the input limits (``late_address_capture``,
+       ``short_low_phase``)
+     - not built
+     - 4
+   * - read (``read_access`` and the bitline row)
+     - not built
+     - 5
+   * - leakage
+     - not built
+     - 1
+
+A pattern transient is budgeted at 2 minutes of one core. With 16 pattern
+runs, 5 read runs and the faults' copies, the sign-off of the 8x8 block is
+expected near 20 minutes on two cores, which leaves room in the 60 minutes
+for the 4-word and 16-word blocks only if the measured pattern time holds.
+The first pattern run is to be measured before that is decided.

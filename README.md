@@ -36,5 +36,6 @@ which holds every row of the specification not met yet and every part not built 
 | `regfile_bitcell_2x2` | the bitcell mirrored in both directions, clean in DRC and LVS |
 | periphery, `regfile_8x8`, residue stage | not built yet, see `signoff/pending` |
 
-Design notes are in `doc/`: the bitcell (`doc/bitcell.rst`), the run and time budget (`doc/budget.rst`) and
-the design review table (`doc/design_review.rst`).
+Design notes are in `doc/`: the bitcell (`doc/bitcell.rst`), the register file's operation and clocking rules
+(`doc/regfile.rst`), the residue stage's rules (`doc/residue.rst`), the run and time budget (`doc/budget.rst`)
+and the design review table (`doc/design_review.rst`).

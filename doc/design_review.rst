@@ -157,7 +157,9 @@ Findings
      - Corners are named as the kit names them. Any statement of which
        device is fast at a skewed corner comes from a device sweep.
      - The corner list of the specification uses the kit's names (``sf``,
-       ``fs``) and exists. The device sweep in the datasheet is not built
+       ``fs``) and exists. The bitcell's read current (``doc/bitcell.rst``)
+       is 118.8 uA at sf and 76.2 uA at fs, so the nMOS is the fast device
+       at sf, as found here. The device sweep in the datasheet is not built
        yet.
    * - C1
      - The address latches take the later clock tap, two inverters after the

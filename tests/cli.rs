@@ -116,18 +116,23 @@ fn unwritable_folder_fails_with_one_line() {
     assert_eq!(std::fs::read_to_string(&blocker).unwrap(), "in the way\n");
 }
 
+/// Runs the front end under a file size limit in KiB. SIGXFSZ is ignored so that
+/// the write returns EFBIG instead of killing the process.
+fn run_with_file_limit(out: &Path, kib: u32) -> Output {
+    let script = format!("trap '' XFSZ; ulimit -f {kib}; exec \"$0\" regfile --words 8 --out \"$1\"");
+    Command::new("bash")
+        .args(["-c", &script, BINARY, out.to_str().unwrap()])
+        .output()
+        .expect("bash runs")
+}
+
 #[test]
 fn failed_write_leaves_no_partial_file() {
     let scratch = Scratch::new("cli");
     let out = scratch.path().join("build");
 
-    // A file size limit makes the first GDS write fail part way. SIGXFSZ is ignored
-    // so that the write returns EFBIG instead of killing the process.
-    let script = "trap '' XFSZ; ulimit -f 2; exec \"$0\" regfile --words 8 --out \"$1\"";
-    let output = Command::new("sh")
-        .args(["-c", script, BINARY, out.to_str().unwrap()])
-        .output()
-        .expect("sh runs");
+    // 2 KiB stops the first GDS part way
+    let output = run_with_file_limit(&out, 2);
     assert_one_line_failure(&output, "write over the size limit");
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(stderr.contains("regfile_bitcell.gds"), "{stderr}");
@@ -139,12 +144,8 @@ fn a_later_failed_write_keeps_none_of_the_earlier_files() {
     let scratch = Scratch::new("cli");
     let out = scratch.path().join("build");
 
-    // 10 KiB (bash counts ulimit -f in KiB) lets the bitcell's GDS through and stops the 2x2 array's
-    let script = "trap '' XFSZ; ulimit -f 10; exec \"$0\" regfile --words 8 --out \"$1\"";
-    let output = Command::new("bash")
-        .args(["-c", script, BINARY, out.to_str().unwrap()])
-        .output()
-        .expect("sh runs");
+    // 10 KiB lets the bitcell's GDS through and stops the 2x2 array's
+    let output = run_with_file_limit(&out, 10);
     assert_one_line_failure(&output, "second file over the size limit");
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(stderr.contains("regfile_bitcell_2x2.gds"), "{stderr}");

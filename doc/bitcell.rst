@@ -87,8 +87,9 @@ full rules check the latch-up distance of a lone cell. No shape reaches past
 the tile, and no contact is shared across an edge. Shapes that meet an edge
 (rails, wordlines, bitlines, n-well, implants and LVTN) merge with the same
 shape of a mirrored neighbour, and every other shape keeps half of its spacing
-rule from the edge. ``regfile_bitcell_2x2`` places the tile in all four
-orientations (R0, MY, MX, R180) and is signed off with the bitcell.
+rule from the edge. ``regfile_bitcell_3x3`` places the tile in all four
+orientations (R0, MY, MX, R180), so that each of the four edges meets its
+mirror image at least once, and it is signed off with the bitcell.
 
 Results
 -------

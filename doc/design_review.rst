@@ -9,8 +9,8 @@ in the architecture would have failed, the fix we took, and the run that must
 show the fix works. Rows R1 to R9 keep the numbering of the design review of
 the architecture.
 
-So far the 8T bitcell ``regfile_bitcell`` and the mirrored 2x2 array
-``regfile_bitcell_2x2`` are built. Both are clean in DRC and LVS, and the
+So far the 8T bitcell ``regfile_bitcell`` and the mirrored 3x3 array
+``regfile_bitcell_3x3`` are built. Both are clean in DRC and LVS, and the
 bitcell is clean in the KLayout deck and in Magic's full rules. The bitcell
 measures 3.96 um by 2.845 um (11.27 um2 against the 12 um2 of
 ``bitcell_area``). Its extracted netlist is run by ``tb/hold_snm.sp`` over 50

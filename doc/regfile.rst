@@ -4,7 +4,7 @@ Register file
 The register file holds 4 to 16 words of 8 bits, with one write port and one
 read port, between the cyclic ADC and the cyclic DAC of the arithmetic cell.
 Words are rows of ``regfile_bitcell`` and bits are columns, with no column
-multiplexer. So far only the bitcell and a 2x2 array are drawn (see
+multiplexer. So far only the bitcell and a 3x3 array are drawn (see
 ``doc/bitcell.rst``); this page holds the rules that the periphery must be
 built to.
 

@@ -47,8 +47,8 @@ fn parse(args: &[String]) -> Result<Options, String> {
 fn build(_options: &Options) -> Vec<(PathBuf, Vec<u8>)> {
     let params = bitcell::Params::default();
     let small = array::ArrayParams {
-        rows: 2,
-        columns: 2,
+        rows: 3,
+        columns: 3,
         cell: params,
     };
     let mut files = Vec::new();

@@ -9,9 +9,9 @@ const BINARY: &str = env!("CARGO_BIN_EXE_doorport-tiler");
 
 const EXPECTED: [&str; 4] = [
     "gds/regfile_bitcell.gds",
-    "gds/regfile_bitcell_2x2.gds",
+    "gds/regfile_bitcell_3x3.gds",
     "spice/regfile_bitcell.spice",
-    "spice/regfile_bitcell_2x2.spice",
+    "spice/regfile_bitcell_3x3.spice",
 ];
 
 fn run(args: &[&str]) -> Output {
@@ -144,11 +144,11 @@ fn a_later_failed_write_keeps_none_of_the_earlier_files() {
     let scratch = Scratch::new("cli");
     let out = scratch.path().join("build");
 
-    // 10 KiB lets the bitcell's GDS through and stops the 2x2 array's
+    // 10 KiB lets the bitcell's GDS through and stops the 3x3 array's
     let output = run_with_file_limit(&out, 10);
     assert_one_line_failure(&output, "second file over the size limit");
     let stderr = String::from_utf8_lossy(&output.stderr);
-    assert!(stderr.contains("regfile_bitcell_2x2.gds"), "{stderr}");
+    assert!(stderr.contains("regfile_bitcell_3x3.gds"), "{stderr}");
     assert_eq!(files_under(&out), Vec::<PathBuf>::new());
 }
 

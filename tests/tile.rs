@@ -16,8 +16,8 @@ fn small_array() -> (Library, String) {
     let name = array::layout(
         &mut lib,
         &ArrayParams {
-            rows: 2,
-            columns: 2,
+            rows: 3,
+            columns: 3,
             cell: Params::default(),
         },
     );
@@ -109,8 +109,8 @@ fn array_tiles_its_outline() {
     let (lib, name) = small_array();
     let array = lib.cell(&name).unwrap();
     let outline = array.outline.unwrap();
-    assert_eq!(outline, Rect::new(0, 0, 2 * WIDTH, 2 * HEIGHT));
-    assert_eq!(array.instances.len(), 4);
+    assert_eq!(outline, Rect::new(0, 0, 3 * WIDTH, 3 * HEIGHT));
+    assert_eq!(array.instances.len(), 9);
 
     let tile = Rect::new(0, 0, WIDTH, HEIGHT);
     let placed: Vec<Rect> = array.instances.iter().map(|i| i.transform.apply_rect(&tile)).collect();
@@ -140,32 +140,37 @@ fn neighbours_share_bitlines_and_rails() {
         instance.transform
     };
 
-    // each column's bitline is one straight run through both rows
-    for column in 0..2 {
-        for net in BITLINES {
-            let line = net_shape(&cell, Layer::Met2, net);
-            let low = at(0, column).apply_rect(&line);
-            let high = at(1, column).apply_rect(&line);
-            assert_eq!((low.x0, low.x1), (high.x0, high.x1), "{net} of column {column}");
-            assert_eq!(low.y1, high.y0, "{net} of column {column} is broken at the row seam");
+    // each column's bitline is one straight run through every row
+    for column in 0..3 {
+        for row in 0..2 {
+            for net in BITLINES {
+                let line = net_shape(&cell, Layer::Met2, net);
+                let low = at(row, column).apply_rect(&line);
+                let high = at(row + 1, column).apply_rect(&line);
+                assert_eq!((low.x0, low.x1), (high.x0, high.x1), "{net} of column {column}");
+                assert_eq!(low.y1, high.y0, "{net} of column {column} is broken above row {row}");
+            }
         }
     }
 
-    // each row's rail is one straight run through both columns
-    for row in 0..2 {
-        for net in RAILS {
-            let rail = net_shape(&cell, Layer::Met1, net);
-            let left = at(row, 0).apply_rect(&rail);
-            let right = at(row, 1).apply_rect(&rail);
-            assert_eq!((left.y0, left.y1), (right.y0, right.y1), "{net} of row {row}");
-            assert_eq!(left.x1, right.x0, "{net} of row {row} is broken at the column seam");
+    // each row's rail is one straight run through every column
+    for row in 0..3 {
+        for column in 0..2 {
+            for net in RAILS {
+                let rail = net_shape(&cell, Layer::Met1, net);
+                let left = at(row, column).apply_rect(&rail);
+                let right = at(row, column + 1).apply_rect(&rail);
+                assert_eq!((left.y0, left.y1), (right.y0, right.y1), "{net} of row {row}");
+                assert_eq!(left.x1, right.x0, "{net} of row {row} is broken right of column {column}");
+            }
         }
     }
 
-    // the two rows meet VDD to VDD
-    let vdd = net_shape(&cell, Layer::Met1, "VDD");
-    let low = at(0, 0).apply_rect(&vdd);
-    let high = at(1, 0).apply_rect(&vdd);
-    assert_eq!(low.y1, HEIGHT);
-    assert_eq!(high.y0, HEIGHT);
+    // rows 0 and 1 meet VDD to VDD, rows 1 and 2 VSS to VSS
+    for (net, row, seam) in [("VDD", 0, HEIGHT), ("VSS", 1, 2 * HEIGHT)] {
+        let rail = net_shape(&cell, Layer::Met1, net);
+        let low = at(row, 0).apply_rect(&rail);
+        let high = at(row + 1, 0).apply_rect(&rail);
+        assert_eq!((low.y1, high.y0), (seam, seam), "{net} between rows {row} and {}", row + 1);
+    }
 }

@@ -174,3 +174,11 @@ fn neighbours_share_bitlines_and_rails() {
         assert_eq!((low.y1, high.y0), (seam, seam), "{net} between rows {row} and {}", row + 1);
     }
 }
+
+#[test]
+#[should_panic(expected = "drawn for the default sizes")]
+fn other_sizes_are_refused() {
+    let mut params = Params::default();
+    params.read_driver.width = 420;
+    bitcell::layout(&params);
+}

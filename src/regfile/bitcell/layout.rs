@@ -37,8 +37,9 @@ struct Strips {
 }
 
 pub fn layout(p: &Params) -> Cell {
-    assert_eq!(p.pull_down.width, p.write_access.width, "storage strip has one width");
-    assert_eq!(p.read_driver.width, p.read_access.width, "read strip has one width");
+    // The tracks and strip origins were placed for the default sizes. Other sizes
+    // need a new floorplan, so they are refused rather than drawn as a broken tile.
+    assert_eq!(*p, Params::default(), "the bitcell floorplan is drawn for the default sizes");
 
     let mut cell = Cell::new(NAME);
     cell.outline = Some(Rect::new(0, 0, WIDTH, HEIGHT));

@@ -117,6 +117,15 @@ fixed seeds.
    * - Read current into RBL (RBL, RWL and Q at 1.2 V)
      - ss_hot 68.7, tt 97.1, ff_cold 138.7, sf 118.8, fs 76.2 uA
      - ``signoff sim signoff/regfile.toml ports --corner C``
+   * - Hold noise margin, worst of 50 samples at fs and 85 C
+     - 380.0 mV
+     - ``signoff sim signoff/regfile.toml hold --corner fs --at temp=85
+       --samples 50``
+   * - Idle leakage (VDD and the three bitlines at 1.2 V, both wordlines
+       low)
+     - tt 69.9 pA, ss_hot 91.5 pA, ff_cold 20.3 pA, sf 33.0 pA,
+       fs 7826 pA
+     - ``signoff sim signoff/regfile.toml ports --corner C``
    * - Write trip point (WBL level that flips a stored 1, WWL high)
      - ss_hot 395, tt 431, ff_cold 458, sf 564, fs 311 mV
      - same
@@ -129,6 +138,15 @@ pull-downs. Note that the read current is higher at sf than at fs, so in the
 kit's combined models the nMOS is the fast device at the corner named sf (see
 R9 of the design review). The write trip point is lowest at fs as well, and
 still leaves more than 300 mV between a driven-low WBL and the trip point.
+
+The leakage at fs is more than a hundred times that at tt. It comes from the
+off pull-up, because the kit's fs section makes the lvt pMOS much leakier at
+L = 0.5 um. ``tb/off_pair_alone.sp``, one off pull-up and one off pull-down
+across 1.2 V, gives 63.3 pA in the tt section and 7821 pA in the fs section,
+close to the cell's 69.9 pA and 7826 pA (the cell adds the off access and read
+devices). The leakage row of the specification is held at tt only, but the
+idle-off pMOS of the periphery (R8 of the design review) should be sized with
+this corner in view.
 
 The read current is not simulated by the sign-off, so it was checked once
 against a second simulation. ``tb/read_stack_alone.sp`` runs the two read

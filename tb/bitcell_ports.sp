@@ -1,4 +1,4 @@
-* regfile_bitcell read current and write trip point
+* regfile_bitcell read current, idle leakage and write trip point
 
 xdut wbl wblb rbl wwl rwl vdd vss regfile_bitcell
 
@@ -22,8 +22,13 @@ op
 let read_ua = -i(vrbl) * 1e6
 print read_ua
 
-* WWL high, WBL stepped down from VDD until Q falls
+* idle leakage, drawn from VDD and the three bitlines held at VDD
 alter vrwl dc = 0
+op
+let leak_pa = -(i(vvdd) + i(vwbl) + i(vwblb) + i(vrbl)) * 1e12
+print leak_pa
+
+* WWL high, WBL stepped down from VDD until Q falls
 alter vwwl dc = $&supply
 dc vwbl $&supply 0 -1e-3
 meas dc write_trip find v(wbl) when v(xdut.q)=$&half fall=1

@@ -147,7 +147,9 @@ Findings
        twelve times less. The read-path drivers keep L = 0.35 um for speed,
        and the miss of the stretch row is recorded with its figure.
      - Leakage bench on the extracted 8x8 block for ``leakage_per_bit`` at
-       ``tt``, printed on every sign-off. Not built yet.
+       ``tt``, printed on every sign-off. Not built yet. The extracted
+       bitcell alone draws 69.9 pA at tt and 27 C (``doc/bitcell.rst``),
+       and 7.8 nA at fs, where the off lvt pull-up leaks most.
    * - R9
      - In the kit's combined models the corner named sf gives 107 uA for a
        0.42/0.15 lvt NMOS against 86 uA at tt, and fs gives 65 uA, the

@@ -26,13 +26,14 @@ Measured figures
    * - One hold sample (two DC sweeps of 1001 points on the extracted cell)
      - 0.4 to 1.4 s
      - ``ngspice -b`` on a run folder of the sign-off
-   * - ``signoff run signoff/regfile.toml``, 50 hold samples
-     - 13.7 s (8 cores), 43.9 s (``-j 2``)
+   * - ``signoff run signoff/regfile.toml``, 50 hold samples, the bitcell
+       and the 3x3 array
+     - 15.6 s (8 cores), 45.9 s (``-j 2``)
      - wall time of the whole run
    * - ``.ci/run`` on a clean clone with an empty HOME
-     - 88 s (8 cores), 166 s (2 cores)
+     - 79 s (8 cores), 167 s (2 cores)
      - ``bash .ci/run``; on 2 cores the release build takes 89 s and the
-       sign-off 57 s
+       sign-off 56 s
 
 The first estimate of 10 s per model load holds only for the ``.lib`` form.
 The sign-off includes the model files directly and loads them in well under a

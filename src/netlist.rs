@@ -65,27 +65,6 @@ impl Subckt {
             nets: nets.iter().map(|n| n.to_string()).collect(),
         });
     }
-
-    /// Every net name used inside, ports first.
-    pub fn nets(&self) -> Vec<String> {
-        let mut nets = self.ports.clone();
-        let mut add = |n: &String| {
-            if !nets.contains(n) {
-                nets.push(n.clone());
-            }
-        };
-        for d in &self.devices {
-            for n in [&d.drain, &d.gate, &d.source, &d.body] {
-                add(n);
-            }
-        }
-        for i in &self.instances {
-            for n in &i.nets {
-                add(n);
-            }
-        }
-        nets
-    }
 }
 
 /// SPICE text of the given subcircuits, in order, after a one-line header.

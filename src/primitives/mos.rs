@@ -47,11 +47,6 @@ impl Stack {
         ((self.width - 2 * LICON_DIFF_ENCLOSURE + LICON_SPACE) / (LICON + LICON_SPACE)).max(1)
     }
 
-    /// Length of the strip along x.
-    pub fn length(&self) -> Coord {
-        self.positions().1
-    }
-
     /// Left edge of each contact and gate, and the strip's length.
     fn positions(&self) -> (Vec<(Step, Coord)>, Coord) {
         let mut x = 0;

@@ -3,7 +3,7 @@ use crate::geometry::{Coord, Point, Rect};
 use crate::layout::Cell;
 use crate::primitives::contact::{mcon, poly_contact, via1, Direction};
 use crate::primitives::mos::{Stack, Step, StackLayout};
-use crate::primitives::tap::{tap, TapKind};
+use crate::primitives::tap::{implant, tap, Tap, TapKind};
 use crate::tech::rules::*;
 use crate::tech::{Layer, MosKind};
 
@@ -50,8 +50,8 @@ pub fn layout(p: &Params) -> Cell {
     cross_couple(&mut cell, &strips);
     wordline_contacts(&mut cell, &strips);
     bitline_contacts(&mut cell, &strips);
-    supplies(&mut cell, &strips);
-    wells_and_implants(&mut cell, &strips);
+    let taps = supplies(&mut cell, &strips);
+    wells_and_implants(&mut cell, &strips, &taps);
     cell
 }
 
@@ -210,7 +210,7 @@ fn bitline_contacts(cell: &mut Cell, s: &Strips) {
     }
 }
 
-fn supplies(cell: &mut Cell, s: &Strips) {
+fn supplies(cell: &mut Cell, s: &Strips) -> [Tap; 2] {
     let vss_rail = Rect::new(0, 0, WIDTH, RAIL);
     let vdd_rail = Rect::new(0, HEIGHT - RAIL, WIDTH, HEIGHT);
     cell.rect(Layer::Met1, vss_rail);
@@ -228,7 +228,7 @@ fn supplies(cell: &mut Cell, s: &Strips) {
         mcon(cell, Point::new(contact.center().x, vss_mcon_y), Direction::Horizontal);
     }
     let read_vss = s.read.contacts[0];
-    tap(cell, TapKind::Substrate, Point::new(read_vss.center().x, 295));
+    let substrate_tap = tap(cell, TapKind::Substrate, Point::new(read_vss.center().x, 295));
 
     // VDD rise from the pull-ups and the well tap
     let vdd = s.pull_up.contacts[1];
@@ -238,9 +238,10 @@ fn supplies(cell: &mut Cell, s: &Strips) {
     let well_tap = tap(cell, TapKind::Well, Point::new(3300, 2445));
     cell.rect(Layer::Li, Rect::new(well_tap.li.x0, well_tap.li.y0, well_tap.li.x1, HEIGHT - RAIL_MCON_INSET));
     mcon(cell, Point::new(well_tap.licon.center().x, vdd_mcon_y), Direction::Horizontal);
+    [substrate_tap, well_tap]
 }
 
-fn wells_and_implants(cell: &mut Cell, s: &Strips) {
+fn wells_and_implants(cell: &mut Cell, s: &Strips, taps: &[Tap]) {
     let whole = Rect::new(0, 0, WIDTH, HEIGHT);
     cell.rect(Layer::Lvtn, whole);
     cell.rect(Layer::Nwell, Rect::new(0, NWELL_Y, WIDTH, HEIGHT));
@@ -253,14 +254,13 @@ fn wells_and_implants(cell: &mut Cell, s: &Strips) {
     let pu = s.pull_up.diff.expand(IMPLANT_DIFF_ENCLOSURE);
     cell.rect(Layer::Psdm, Rect::new(pu.x0, pu.y0, pu.x1, HEIGHT));
 
-    // tap implants
-    let taps: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == Layer::Tap).map(|s| s.rect).collect();
+    // tap implants, out to the nearer long edge
     for t in taps {
-        let grown = t.expand(IMPLANT_DIFF_ENCLOSURE);
-        if t.y0 > NWELL_Y {
-            cell.rect(Layer::Nsdm, Rect::new(grown.x0, grown.y0, grown.x1, HEIGHT));
-        } else {
-            cell.rect(Layer::Psdm, Rect::new(grown.x0, 0, grown.x1, grown.y1));
-        }
+        let grown = t.diff.expand(IMPLANT_DIFF_ENCLOSURE);
+        let to_edge = match t.kind {
+            TapKind::Substrate => Rect::new(grown.x0, 0, grown.x1, grown.y1),
+            TapKind::Well => Rect::new(grown.x0, grown.y0, grown.x1, HEIGHT),
+        };
+        cell.rect(implant(t.kind), to_edge);
     }
 }

@@ -25,22 +25,12 @@ pub struct Rect {
 impl Rect {
     /// Corners in any order.
     pub fn new(xa: Coord, ya: Coord, xb: Coord, yb: Coord) -> Self {
-        Rect {
-            x0: xa.min(xb),
-            y0: ya.min(yb),
-            x1: xa.max(xb),
-            y1: ya.max(yb),
-        }
+        Rect { x0: xa.min(xb), y0: ya.min(yb), x1: xa.max(xb), y1: ya.max(yb) }
     }
 
     pub fn from_center(center: Point, width: Coord, height: Coord) -> Self {
         assert!(width % 2 == 0 && height % 2 == 0, "odd size off the grid");
-        Rect::new(
-            center.x - width / 2,
-            center.y - height / 2,
-            center.x + width / 2,
-            center.y + height / 2,
-        )
+        Rect::new(center.x - width / 2, center.y - height / 2, center.x + width / 2, center.y + height / 2)
     }
 
     pub fn width(&self) -> Coord {
@@ -117,16 +107,10 @@ pub struct Transform {
 }
 
 impl Transform {
-    pub const IDENTITY: Transform = Transform {
-        orientation: Orientation::R0,
-        offset: Point::new(0, 0),
-    };
+    pub const IDENTITY: Transform = Transform { orientation: Orientation::R0, offset: Point::new(0, 0) };
 
     pub fn new(orientation: Orientation, x: Coord, y: Coord) -> Self {
-        Transform {
-            orientation,
-            offset: Point::new(x, y),
-        }
+        Transform { orientation, offset: Point::new(x, y) }
     }
 
     pub fn apply(&self, p: Point) -> Point {
@@ -155,10 +139,7 @@ impl Transform {
             (MX, R180) | (R180, MX) => MY,
             (MY, R180) | (R180, MY) => MX,
         };
-        Transform {
-            orientation,
-            offset: self.apply(inner.offset),
-        }
+        Transform { orientation, offset: self.apply(inner.offset) }
     }
 }
 

@@ -4,8 +4,8 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use gds21::{
-    GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans,
-    GdsStruct, GdsStructRef, GdsTextElem, GdsUnits,
+    GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef,
+    GdsTextElem, GdsUnits,
 };
 
 use crate::geometry::{Coord, Orientation, Point, Rect, Transform};
@@ -24,6 +24,14 @@ pub struct Label {
     pub at: Point,
 }
 
+/// A port's shape on its routing layer, as the cell hands it back.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Pin {
+    pub net: String,
+    pub layer: Layer,
+    pub rect: Rect,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Instance {
     pub cell: String,
@@ -37,16 +45,14 @@ pub struct Cell {
     pub shapes: Vec<Shape>,
     pub labels: Vec<Label>,
     pub instances: Vec<Instance>,
+    pub pins: Vec<Pin>,
     /// Tile outline; the bounding box of a cell that has one.
     pub outline: Option<Rect>,
 }
 
 impl Cell {
     pub fn new(name: impl Into<String>) -> Self {
-        Cell {
-            name: name.into(),
-            ..Default::default()
-        }
+        Cell { name: name.into(), ..Default::default() }
     }
 
     pub fn rect(&mut self, layer: Layer, rect: Rect) {
@@ -55,33 +61,20 @@ impl Cell {
     }
 
     pub fn label(&mut self, layer: Layer, text: impl Into<String>, at: Point) {
-        self.labels.push(Label {
-            layer,
-            text: text.into(),
-            at,
-        });
+        self.labels.push(Label { layer, text: text.into(), at });
     }
 
-    /// A label, plus a pin shape where the layer has one, for a port drawn on `layer` over `rect`.
-    pub fn port(&mut self, layer: Layer, text: &str, rect: Rect) {
-        let label = layer.label().expect("ports sit on a routing layer");
-        self.label(label, text, rect.center());
-        let pin = match layer {
-            Layer::Met1 => Some(Layer::Met1Pin),
-            Layer::Met2 => Some(Layer::Met2Pin),
-            _ => None,
-        };
-        if let Some(pin) = pin {
-            self.rect(pin, rect);
-        }
+    /// A port on `layer` over `rect`: its label, its pin shape and its entry in `pins`.
+    pub fn port(&mut self, layer: Layer, net: impl AsRef<str>, rect: Rect) {
+        let net = net.as_ref();
+        let (label, pin) = layer.label().zip(layer.pin()).expect("ports sit on a layer with pins");
+        self.label(label, net, rect.center());
+        self.rect(pin, rect);
+        self.pins.push(Pin { net: net.to_string(), layer, rect });
     }
 
     pub fn place(&mut self, cell: &str, name: &str, transform: Transform) {
-        self.instances.push(Instance {
-            cell: cell.to_string(),
-            name: name.to_string(),
-            transform,
-        });
+        self.instances.push(Instance { cell: cell.to_string(), name: name.to_string(), transform });
     }
 }
 
@@ -94,21 +87,21 @@ pub struct Library {
 
 impl Library {
     pub fn new(name: impl Into<String>) -> Self {
-        Library {
-            name: name.into(),
-            cells: Vec::new(),
-        }
+        Library { name: name.into(), cells: Vec::new() }
     }
 
-    pub fn add(&mut self, cell: Cell) {
+    /// Adds or replaces a cell, and returns its pins.
+    pub fn add(&mut self, cell: Cell) -> Vec<Pin> {
         for inst in &cell.instances {
             assert!(self.cell(&inst.cell).is_some(), "{} instances unknown cell {}", cell.name, inst.cell);
         }
+        let pins = cell.pins.clone();
         if let Some(old) = self.cells.iter_mut().find(|c| c.name == cell.name) {
             *old = cell;
         } else {
             self.cells.push(cell);
         }
+        pins
     }
 
     pub fn cell(&self, name: &str) -> Option<&Cell> {
@@ -125,10 +118,7 @@ impl Library {
     fn flatten_into(&self, name: &str, transform: &Transform, out: &mut Vec<Shape>) {
         let cell = self.cell(name).unwrap_or_else(|| panic!("no cell {name}"));
         for shape in &cell.shapes {
-            out.push(Shape {
-                layer: shape.layer,
-                rect: transform.apply_rect(&shape.rect),
-            });
+            out.push(Shape { layer: shape.layer, rect: transform.apply_rect(&shape.rect) });
         }
         for inst in &cell.instances {
             self.flatten_into(&inst.cell, &transform.compose(&inst.transform), out);
@@ -140,20 +130,12 @@ impl Library {
         if let Some(outline) = self.cell(name).and_then(|c| c.outline) {
             return Some(outline);
         }
-        self.flatten(name)
-            .iter()
-            .filter(|s| s.layer != Layer::Boundary)
-            .map(|s| s.rect)
-            .reduce(|a, b| a.union(&b))
+        self.flatten(name).iter().filter(|s| s.layer != Layer::Boundary).map(|s| s.rect).reduce(|a, b| a.union(&b))
     }
 
     /// Drawn extent, ignoring any outline.
     pub fn drawn_bbox(&self, name: &str) -> Option<Rect> {
-        self.flatten(name)
-            .iter()
-            .filter(|s| s.layer != Layer::Boundary)
-            .map(|s| s.rect)
-            .reduce(|a, b| a.union(&b))
+        self.flatten(name).iter().filter(|s| s.layer != Layer::Boundary).map(|s| s.rect).reduce(|a, b| a.union(&b))
     }
 
     /// The library as GDS with `top` and everything below it, and fixed dates so
@@ -208,26 +190,14 @@ impl Library {
 
     pub fn write_gds(&self, top: &str, path: &Path) -> std::io::Result<()> {
         let mut bytes = Vec::new();
-        self.to_gds(top)
-            .write(&mut bytes)
-            .map_err(|e| std::io::Error::other(format!("{e:?}")))?;
-        crate::write_atomic(path, &bytes)
+        self.to_gds(top).write(&mut bytes).map_err(|e| std::io::Error::other(format!("{e:?}")))?;
+        crate::output::write_atomic(path, &bytes)
     }
 }
 
 fn fixed_dates() -> GdsDateTimes {
-    let date = GdsDateTime {
-        year: 126,
-        month: 1,
-        day: 1,
-        hour: 0,
-        minute: 0,
-        second: 0,
-    };
-    GdsDateTimes {
-        modified: date.clone(),
-        accessed: date,
-    }
+    let date = GdsDateTime { year: 126, month: 1, day: 1, hour: 0, minute: 0, second: 0 };
+    GdsDateTimes { modified: date.clone(), accessed: date }
 }
 
 fn gds_point(p: Point) -> GdsPoint {
@@ -258,11 +228,7 @@ fn strans(orientation: Orientation) -> Option<GdsStrans> {
         Orientation::MY => (true, Some(180.0)),
         Orientation::R180 => (false, Some(180.0)),
     };
-    Some(GdsStrans {
-        reflected,
-        angle,
-        ..Default::default()
-    })
+    Some(GdsStrans { reflected, angle, ..Default::default() })
 }
 
 /// Shapes of a GDS struct read back, per layer, for tests and checks.
@@ -273,12 +239,8 @@ pub fn read_boxes(gds: &GdsLibrary, name: &str) -> BTreeMap<(i16, i16), Vec<Rect
         if let GdsElement::GdsBoundary(b) = elem {
             let xs = b.xy.iter().map(|p| p.x as Coord);
             let ys = b.xy.iter().map(|p| p.y as Coord);
-            let r = Rect::new(
-                xs.clone().min().unwrap(),
-                ys.clone().min().unwrap(),
-                xs.max().unwrap(),
-                ys.max().unwrap(),
-            );
+            let r =
+                Rect::new(xs.clone().min().unwrap(), ys.clone().min().unwrap(), xs.max().unwrap(), ys.max().unwrap());
             out.entry((b.layer, b.datatype)).or_default().push(r);
         }
     }

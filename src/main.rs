@@ -1,78 +1,60 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
+use clap::error::ErrorKind;
+use clap::{Parser, Subcommand};
+
 use doorport_tiler::layout::Library;
-use doorport_tiler::netlist::write_spice;
-use doorport_tiler::regfile::{array, bitcell, MAX_WORDS, MIN_WORDS};
-use doorport_tiler::write_all_atomic;
+use doorport_tiler::netlist::Netlist;
+use doorport_tiler::output::write_all_atomic;
+use doorport_tiler::regfile::{self, MAX_WORDS, MIN_WORDS};
 
-const USAGE: &str = "usage: doorport-tiler regfile --words N --out DIR";
+const USAGE: &str = "doorport-tiler regfile --words <N> --out <DIR>";
 
-struct Options {
-    /// Checked now, used once the tiler builds the block; the cells written so far do not depend on it.
-    #[allow(dead_code)]
-    words: usize,
-    out: PathBuf,
+#[derive(Parser)]
+#[command(
+    name = "doorport-tiler",
+    version,
+    about = "Draws the SKY130 layout and SPICE views of the register file",
+    override_usage = USAGE
+)]
+struct Cli {
+    #[command(subcommand)]
+    block: Block,
 }
 
-fn parse(args: &[String]) -> Result<Options, String> {
-    let (block, rest) = args.split_first().ok_or(USAGE)?;
-    if block != "regfile" {
-        return Err(format!("unknown block '{block}' ({USAGE})"));
-    }
-    let mut words = None;
-    let mut out = None;
-    let mut rest = rest.iter();
-    while let Some(flag) = rest.next() {
-        let value = rest.next().ok_or_else(|| format!("{flag} needs a value"))?;
-        match flag.as_str() {
-            "--words" => {
-                let n: usize = value.parse().map_err(|_| format!("--words takes a number, not '{value}'"))?;
-                if !(MIN_WORDS..=MAX_WORDS).contains(&n) {
-                    return Err(format!("--words {n} is outside {MIN_WORDS} to {MAX_WORDS}"));
-                }
-                words = Some(n);
-            }
-            "--out" => out = Some(PathBuf::from(value)),
-            _ => return Err(format!("unknown option '{flag}' ({USAGE})")),
-        }
-    }
-    Ok(Options {
-        words: words.ok_or(USAGE)?,
-        out: out.ok_or(USAGE)?,
-    })
+#[derive(Subcommand)]
+enum Block {
+    /// The register file and the cells it is built from
+    Regfile {
+        /// Words of 8 bits
+        #[arg(long, value_name = "N", value_parser = clap::value_parser!(u64).range(MIN_WORDS as u64..=MAX_WORDS as u64))]
+        words: u64,
+
+        /// Folder that gets gds/ and spice/
+        #[arg(long, value_name = "DIR")]
+        out: PathBuf,
+    },
 }
 
-/// Every file of the block, built in memory before anything is written.
-fn build(_options: &Options) -> Vec<(PathBuf, Vec<u8>)> {
-    let params = bitcell::Params::default();
-    let small = array::ArrayParams {
-        rows: 3,
-        columns: 3,
-        cell: params,
-    };
-    let mut files = Vec::new();
+/// Every file of the views, built in memory before anything is written.
+fn build() -> Vec<(PathBuf, Vec<u8>)> {
+    let mut library = Library::new("doorport_tiler");
+    let mut netlist = Netlist::default();
+    let mut gds = Vec::new();
+    let mut spice = Vec::new();
+    for cell in regfile::cells() {
+        let name = cell.name();
+        cell.layout(&mut library);
+        cell.schematic(&mut netlist);
 
-    let mut lib = Library::new("doorport_tiler");
-    lib.add(bitcell::layout(&params));
-    let small_name = array::layout(&mut lib, &small);
-    for top in [bitcell::NAME, small_name.as_str()] {
         let mut bytes = Vec::new();
-        lib.to_gds(top).write(&mut bytes).expect("GDS to memory");
-        files.push((PathBuf::from("gds").join(format!("{top}.gds")), bytes));
+        library.to_gds(&name).write(&mut bytes).expect("GDS to memory");
+        gds.push((Path::new("gds").join(format!("{name}.gds")), bytes));
+        spice.push((Path::new("spice").join(format!("{name}.spice")), netlist.to_spice(&name).into_bytes()));
     }
-
-    let cell = bitcell::schematic(&params);
-    let small_schematic = array::schematic(&small);
-    files.push((
-        PathBuf::from("spice").join(format!("{}.spice", bitcell::NAME)),
-        write_spice("regfile_bitcell, written by doorport-tiler", &[&cell]).into_bytes(),
-    ));
-    files.push((
-        PathBuf::from("spice").join(format!("{small_name}.spice")),
-        write_spice(&format!("{small_name}, written by doorport-tiler"), &[&cell, &small_schematic]).into_bytes(),
-    ));
-    files
+    gds.extend(spice);
+    gds
 }
 
 fn write(out: &Path, files: Vec<(PathBuf, Vec<u8>)>) -> Result<(), String> {
@@ -80,10 +62,33 @@ fn write(out: &Path, files: Vec<(PathBuf, Vec<u8>)>) -> Result<(), String> {
     write_all_atomic(&files).map_err(|e| format!("cannot write {e}"))
 }
 
+/// clap's message up to its first blank line, on one line.
+fn one_line(error: &clap::Error) -> String {
+    let text = error.render().to_string();
+    let head: Vec<&str> = text.lines().take_while(|l| !l.trim().is_empty()).map(str::trim).collect();
+    head.join(" ").trim_start_matches("error: ").to_string()
+}
+
 fn main() -> ExitCode {
-    let args: Vec<String> = std::env::args().skip(1).collect();
-    let result = parse(&args).and_then(|options| write(&options.out, build(&options)));
-    match result {
+    let cli = match Cli::try_parse() {
+        Ok(cli) => cli,
+        Err(error) if matches!(error.kind(), ErrorKind::DisplayHelp | ErrorKind::DisplayVersion) => {
+            print!("{}", error.render());
+            return ExitCode::SUCCESS;
+        }
+        Err(error) if error.kind() == ErrorKind::DisplayHelpOnMissingArgumentOrSubcommand => {
+            eprintln!("doorport-tiler: no block given (usage: {USAGE})");
+            return ExitCode::FAILURE;
+        }
+        Err(error) => {
+            eprintln!("doorport-tiler: {}", one_line(&error));
+            return ExitCode::FAILURE;
+        }
+    };
+
+    // The words are checked now and used once the tiler builds the block.
+    let Block::Regfile { words: _, out } = cli.block;
+    match write(&out, build()) {
         Ok(()) => ExitCode::SUCCESS,
         Err(message) => {
             eprintln!("doorport-tiler: {message}");

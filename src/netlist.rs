@@ -3,7 +3,7 @@
 use std::fmt::Write;
 
 use crate::geometry::Coord;
-use crate::tech::{to_um, MosKind};
+use crate::tech::{MosKind, to_um};
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Mos {
@@ -33,18 +33,19 @@ pub struct Subckt {
 }
 
 impl Subckt {
-    pub fn new(name: impl Into<String>, ports: &[&str]) -> Self {
+    pub fn new(name: impl Into<String>, ports: &[impl AsRef<str>]) -> Self {
         Subckt {
             name: name.into(),
-            ports: ports.iter().map(|p| p.to_string()).collect(),
+            ports: ports.iter().map(|p| p.as_ref().to_string()).collect(),
             ..Default::default()
         }
     }
 
     /// One MOS device, terminals in the order drain, gate, source, body.
     pub fn mos(&mut self, name: &str, kind: MosKind, terminals: [&str; 4], width: Coord, length: Coord) {
-        assert!(width >= kind.min_width(), "{name}: width {width} under the model's minimum");
-        assert!(length >= 150, "{name}: length {length} under the minimum");
+        if let Err(reason) = kind.check(width, length) {
+            panic!("{name}: {reason}");
+        }
         self.devices.push(Mos {
             name: name.to_string(),
             kind,
@@ -57,13 +58,60 @@ impl Subckt {
         });
     }
 
-    pub fn instance(&mut self, name: &str, subckt: &Subckt, nets: &[&str]) {
+    pub fn instance(&mut self, name: &str, subckt: &Subckt, nets: &[impl AsRef<str>]) {
         assert_eq!(nets.len(), subckt.ports.len(), "{name}: port count of {}", subckt.name);
         self.instances.push(SubcktInstance {
             name: name.to_string(),
             subckt: subckt.name.clone(),
-            nets: nets.iter().map(|n| n.to_string()).collect(),
+            nets: nets.iter().map(|n| n.as_ref().to_string()).collect(),
         });
+    }
+}
+
+/// Subcircuits, each after the subcircuits it instances.
+#[derive(Clone, Debug, Default)]
+pub struct Netlist {
+    pub subckts: Vec<Subckt>,
+}
+
+impl Netlist {
+    pub fn add(&mut self, subckt: Subckt) {
+        for instance in &subckt.instances {
+            assert!(
+                self.subckt(&instance.subckt).is_some(),
+                "{} instances unknown subcircuit {}",
+                subckt.name,
+                instance.subckt
+            );
+        }
+        if let Some(old) = self.subckts.iter_mut().find(|s| s.name == subckt.name) {
+            *old = subckt;
+        } else {
+            self.subckts.push(subckt);
+        }
+    }
+
+    pub fn subckt(&self, name: &str) -> Option<&Subckt> {
+        self.subckts.iter().find(|s| s.name == name)
+    }
+
+    /// SPICE text of `top` and everything below it.
+    pub fn to_spice(&self, top: &str) -> String {
+        let mut names = Vec::new();
+        self.collect(top, &mut names);
+        let subckts: Vec<&Subckt> = names.iter().filter_map(|name| self.subckt(name)).collect();
+        write_spice(&format!("{top}, written by doorport-tiler"), &subckts)
+    }
+
+    fn collect(&self, name: &str, out: &mut Vec<String>) {
+        if out.iter().any(|n| n == name) {
+            return;
+        }
+        let subckt = self.subckt(name).unwrap_or_else(|| panic!("no subcircuit {name}"));
+        for instance in &subckt.instances {
+            self.collect(&instance.subckt, out);
+        }
+        out.push(name.to_string());
     }
 }
 
@@ -122,9 +170,39 @@ mod tests {
     }
 
     #[test]
-    #[should_panic]
+    #[should_panic(expected = "nfet_01v8_lvt is 360 nm wide")]
     fn refuses_a_width_with_no_model() {
         let mut s = Subckt::new("bad", &["D"]);
         s.mos("M", MosKind::Nlvt, ["D", "D", "D", "D"], 360, 150);
+    }
+
+    #[test]
+    #[should_panic(expected = "pfet_01v8_lvt is 150 nm long")]
+    fn refuses_a_short_pmos() {
+        let mut s = Subckt::new("bad", &["D"]);
+        s.mos("M", MosKind::Plvt, ["D", "D", "D", "D"], 420, 150);
+    }
+
+    #[test]
+    fn netlist_writes_what_the_top_instances_first() {
+        let mut inv = Subckt::new("inv", &["A", "Y", "VDD", "VSS"]);
+        inv.mos("MN", MosKind::Nlvt, ["Y", "A", "VSS", "VSS"], 420, 150);
+        let mut top = Subckt::new("top", &["IN", "OUT", "VDD", "VSS"]);
+        top.instance("I0", &inv, &["IN", "OUT", "VDD", "VSS"]);
+        let mut netlist = Netlist::default();
+        netlist.add(inv.clone());
+        netlist.add(top.clone());
+        netlist.add(Subckt::new("unused", &["A"]));
+        assert_eq!(netlist.to_spice("top"), write_spice("top, written by doorport-tiler", &[&inv, &top]));
+        assert_eq!(netlist.to_spice("inv"), write_spice("inv, written by doorport-tiler", &[&inv]));
+    }
+
+    #[test]
+    #[should_panic(expected = "top instances unknown subcircuit inv")]
+    fn netlist_refuses_an_unknown_instance() {
+        let inv = Subckt::new("inv", &["A", "Y", "VDD", "VSS"]);
+        let mut top = Subckt::new("top", &["IN", "OUT", "VDD", "VSS"]);
+        top.instance("I0", &inv, &["IN", "OUT", "VDD", "VSS"]);
+        Netlist::default().add(top);
     }
 }

@@ -89,6 +89,15 @@ impl Layer {
             _ => None,
         }
     }
+
+    /// Pin layer of a routing layer that ports are drawn on.
+    pub fn pin(self) -> Option<Layer> {
+        match self {
+            Layer::Met1 => Some(Layer::Met1Pin),
+            Layer::Met2 => Some(Layer::Met2Pin),
+            _ => None,
+        }
+    }
 }
 
 /// Database units per micron.
@@ -177,14 +186,46 @@ impl MosKind {
         }
     }
 
+    /// Least drawn width, from the kit's device generators (wmin).
     pub fn min_width(self) -> Coord {
-        420
+        match self {
+            MosKind::Nlvt => 420,
+            MosKind::Plvt => 420,
+        }
     }
 
+    /// Least drawn length, from the kit's device generators (lmin). For the lvt pMOS this is also rule poly.1b.
     pub fn min_length(self) -> Coord {
         match self {
             MosKind::Nlvt => 150,
             MosKind::Plvt => 350,
         }
+    }
+
+    /// Refuses a device narrower or shorter than the kit allows for this model.
+    pub fn check(self, width: Coord, length: Coord) -> Result<(), String> {
+        if width < self.min_width() {
+            return Err(format!("{} is {width} nm wide, under its minimum of {} nm", self.model(), self.min_width()));
+        }
+        if length < self.min_length() {
+            return Err(format!("{} is {length} nm long, under its minimum of {} nm", self.model(), self.min_length()));
+        }
+        Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn minimum_sizes_follow_the_device() {
+        assert_eq!(MosKind::Nlvt.check(420, 150), Ok(()));
+        assert_eq!(MosKind::Plvt.check(420, 350), Ok(()));
+        assert!(MosKind::Plvt.check(420, 340).unwrap_err().contains("pfet_01v8_lvt is 340 nm long"));
+        assert!(MosKind::Plvt.check(420, 150).is_err());
+        assert!(MosKind::Nlvt.check(410, 150).unwrap_err().contains("nfet_01v8_lvt is 410 nm wide"));
+        assert!(MosKind::Plvt.check(410, 350).unwrap_err().contains("pfet_01v8_lvt is 410 nm wide"));
+        assert!(MosKind::Nlvt.check(420, 140).is_err());
     }
 }

@@ -46,6 +46,14 @@ fn files_under(folder: &Path) -> Vec<PathBuf> {
     out
 }
 
+/// Names in `folder` itself, files and folders, sorted.
+fn entries(folder: &Path) -> Vec<String> {
+    let mut out: Vec<String> =
+        std::fs::read_dir(folder).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().into_owned()).collect();
+    out.sort();
+    out
+}
+
 fn names(files: &[PathBuf]) -> Vec<String> {
     files.iter().map(|f| f.to_string_lossy().into_owned()).collect()
 }
@@ -78,14 +86,30 @@ fn writes_gds_and_spice() {
 
 #[test]
 fn bad_arguments_fail_with_one_line_and_write_nothing() {
-    let cases: [(&str, &[&str], &str); 7] = [
-        ("too few words", &["regfile", "--words", "3", "--out", "OUT"], "outside"),
-        ("too many words", &["regfile", "--words", "17", "--out", "OUT"], "outside"),
-        ("words not a number", &["regfile", "--words", "eight", "--out", "OUT"], "number"),
-        ("words with no value", &["regfile", "--out", "OUT", "--words"], "needs a value"),
-        ("unknown block", &["rom", "--words", "8", "--out", "OUT"], "unknown block"),
-        ("unknown option", &["regfile", "--words", "8", "--colour", "blue", "--out", "OUT"], "unknown option"),
-        ("no out folder", &["regfile", "--words", "8"], "usage"),
+    let cases: [(&str, &[&str], &str); 11] = [
+        ("too few words", &["regfile", "--words", "3", "--out", "OUT"], "3 is not in 4..=16"),
+        ("too many words", &["regfile", "--words", "17", "--out", "OUT"], "17 is not in 4..=16"),
+        ("words not a number", &["regfile", "--words", "eight", "--out", "OUT"], "invalid value 'eight'"),
+        ("words with no value", &["regfile", "--out", "OUT", "--words"], "a value is required for '--words <N>'"),
+        (
+            "words twice",
+            &["regfile", "--words", "8", "--words", "9", "--out", "OUT"],
+            "'--words <N>' cannot be used multiple times",
+        ),
+        (
+            "out twice",
+            &["regfile", "--words", "8", "--out", "OUT", "--out", "OUT"],
+            "'--out <DIR>' cannot be used multiple times",
+        ),
+        ("unknown block", &["rom", "--words", "8", "--out", "OUT"], "unrecognized subcommand 'rom'"),
+        (
+            "unknown option",
+            &["regfile", "--words", "8", "--colour", "blue", "--out", "OUT"],
+            "unexpected argument '--colour'",
+        ),
+        ("no out folder", &["regfile", "--words", "8"], "not provided: --out <DIR>"),
+        ("no words", &["regfile", "--out", "OUT"], "not provided: --words <N>"),
+        ("no block", &[], "no block given"),
     ];
     for (what, args, reason) in cases {
         let scratch = Scratch::new("cli");
@@ -98,8 +122,49 @@ fn bad_arguments_fail_with_one_line_and_write_nothing() {
 
         assert_one_line_failure(&output, what);
         let stderr = String::from_utf8_lossy(&output.stderr);
+        assert!(stderr.starts_with("doorport-tiler: "), "{what}: stderr is {stderr}");
         assert!(stderr.contains(reason), "{what}: stderr is {stderr}");
         assert_eq!(std::fs::read_dir(&out).unwrap().count(), 0, "{what}: something was created");
+    }
+}
+
+#[test]
+fn help_and_version_exit_zero() {
+    for flag in ["--help", "-h"] {
+        let output = run(&[flag]);
+        assert!(output.status.success(), "{flag}: exit status {}", output.status);
+        assert!(output.stderr.is_empty(), "{flag}: {}", String::from_utf8_lossy(&output.stderr));
+        let stdout = String::from_utf8_lossy(&output.stdout);
+        assert!(stdout.contains("Usage: doorport-tiler regfile --words <N> --out <DIR>\n"), "{stdout}");
+    }
+
+    let output = run(&["regfile", "--help"]);
+    assert!(output.status.success());
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(stdout.contains("--words <N>") && stdout.contains("--out <DIR>"), "{stdout}");
+
+    let output = run(&["--version"]);
+    assert!(output.status.success());
+    assert_eq!(String::from_utf8_lossy(&output.stdout), format!("doorport-tiler {}\n", env!("CARGO_PKG_VERSION")));
+}
+
+#[test]
+fn readme_gives_the_usage_that_help_prints() {
+    let output = run(&["--help"]);
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let usage = stdout.lines().find_map(|l| l.strip_prefix("Usage: ")).expect("--help prints a usage line");
+    let readme = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("README.md")).unwrap();
+    assert!(readme.contains(&format!("`{usage}`")), "README.md does not give `{usage}`");
+}
+
+#[test]
+fn both_ends_of_the_words_range_build() {
+    for words in ["4", "16"] {
+        let scratch = Scratch::new("cli");
+        let out = scratch.path().join("build");
+        let output = run_into(&out, &["regfile", "--words", words]);
+        assert!(output.status.success(), "{words}: {}", String::from_utf8_lossy(&output.stderr));
+        assert_eq!(names(&files_under(&out)), EXPECTED);
     }
 }
 
@@ -112,7 +177,7 @@ fn unwritable_folder_fails_with_one_line() {
     // a folder below a regular file cannot be made, even by root
     let output = run_into(&blocker.join("sub"), &["regfile", "--words", "8"]);
     assert_one_line_failure(&output, "folder under a file");
-    assert_eq!(names(&files_under(scratch.path())), ["file"]);
+    assert_eq!(entries(scratch.path()), ["file"]);
     assert_eq!(std::fs::read_to_string(&blocker).unwrap(), "in the way\n");
 }
 
@@ -120,10 +185,7 @@ fn unwritable_folder_fails_with_one_line() {
 /// the write returns EFBIG instead of killing the process.
 fn run_with_file_limit(out: &Path, kib: u32) -> Output {
     let script = format!("trap '' XFSZ; ulimit -f {kib}; exec \"$0\" regfile --words 8 --out \"$1\"");
-    Command::new("bash")
-        .args(["-c", &script, BINARY, out.to_str().unwrap()])
-        .output()
-        .expect("bash runs")
+    Command::new("bash").args(["-c", &script, BINARY, out.to_str().unwrap()]).output().expect("bash runs")
 }
 
 #[test]
@@ -136,7 +198,8 @@ fn failed_write_leaves_no_partial_file() {
     assert_one_line_failure(&output, "write over the size limit");
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(stderr.contains("regfile_bitcell.gds"), "{stderr}");
-    assert_eq!(files_under(&out), Vec::<PathBuf>::new());
+    assert!(!out.exists(), "{} was left behind", out.display());
+    assert!(entries(scratch.path()).is_empty());
 }
 
 #[test]
@@ -149,7 +212,19 @@ fn a_later_failed_write_keeps_none_of_the_earlier_files() {
     assert_one_line_failure(&output, "second file over the size limit");
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(stderr.contains("regfile_bitcell_3x3.gds"), "{stderr}");
-    assert_eq!(files_under(&out), Vec::<PathBuf>::new());
+    assert!(!out.exists(), "{} was left behind", out.display());
+}
+
+#[test]
+fn a_failed_write_keeps_a_folder_that_was_there() {
+    let scratch = Scratch::new("cli");
+    let out = scratch.path().join("build");
+    std::fs::create_dir(&out).unwrap();
+    std::fs::write(out.join("notes.txt"), "kept\n").unwrap();
+
+    let output = run_with_file_limit(&out, 2);
+    assert_one_line_failure(&output, "write over the size limit");
+    assert_eq!(entries(&out), ["notes.txt"]);
 }
 
 #[test]

@@ -3,26 +3,22 @@ mod common;
 use std::collections::BTreeMap;
 
 use common::Scratch;
+use doorport_tiler::generator::Generator;
 use doorport_tiler::geometry::{Coord, Point, Rect};
-use doorport_tiler::layout::{read_boxes, Library};
-use doorport_tiler::regfile::array::{self, ArrayParams};
-use doorport_tiler::regfile::bitcell::{self, layout::HEIGHT, layout::WIDTH, Params};
+use doorport_tiler::layout::{Library, read_boxes};
+use doorport_tiler::regfile::array::Array;
+use doorport_tiler::regfile::bitcell::{self, Bitcell, layout::HEIGHT, layout::WIDTH};
 use doorport_tiler::tech::Layer;
 use gds21::{GdsElement, GdsLibrary, GdsStrans};
 
-fn small_array() -> ArrayParams {
-    ArrayParams {
-        rows: 2,
-        columns: 2,
-        cell: Params::default(),
-    }
+fn small_array() -> Array {
+    Array::new(2, 2, Bitcell::default()).unwrap()
 }
 
 /// The 2x2 array written to a file and parsed again.
 fn written_and_read(top: &str) -> GdsLibrary {
     let mut lib = Library::new("doorport_tiler");
-    lib.add(bitcell::layout(&Params::default()));
-    array::layout(&mut lib, &small_array());
+    small_array().layout(&mut lib);
 
     let scratch = Scratch::new("gds");
     let path = scratch.path().join(format!("{top}.gds"));
@@ -56,7 +52,7 @@ fn bitcell_alone_has_one_struct() {
 
 #[test]
 fn array_file_holds_bitcell_and_array() {
-    let gds = written_and_read(&array::name(&small_array()));
+    let gds = written_and_read(&small_array().name());
     let names: Vec<&str> = gds.structs.iter().map(|s| s.name.as_str()).collect();
     assert_eq!(names, [bitcell::NAME, "regfile_bitcell_2x2"]);
 }
@@ -64,7 +60,9 @@ fn array_file_holds_bitcell_and_array() {
 #[test]
 fn bitcell_boundaries_match_the_drawn_shapes() {
     let gds = written_and_read(bitcell::NAME);
-    let cell = bitcell::layout(&Params::default());
+    let mut lib = Library::new("tile");
+    Bitcell::default().layout(&mut lib);
+    let cell = lib.cell(bitcell::NAME).unwrap();
 
     let mut drawn: BTreeMap<(i16, i16), Vec<Rect>> = BTreeMap::new();
     for shape in &cell.shapes {
@@ -135,7 +133,7 @@ fn gds_apply(strans: Option<&GdsStrans>, origin: Point, p: Point) -> Point {
 
 #[test]
 fn array_places_four_mirrored_bitcells() {
-    let gds = written_and_read(&array::name(&small_array()));
+    let gds = written_and_read(&small_array().name());
     let st = gds.structs.iter().find(|s| s.name == "regfile_bitcell_2x2").expect("array struct");
 
     let refs: Vec<_> = st
@@ -162,12 +160,7 @@ fn array_places_four_mirrored_bitcells() {
     }
     placed.sort_by_key(|p| p.0);
 
-    let expected = [
-        ((0, 0), "R0"),
-        ((0, 1), "MY"),
-        ((1, 0), "MX"),
-        ((1, 1), "R180"),
-    ];
+    let expected = [((0, 0), "R0"), ((0, 1), "MY"), ((1, 0), "MX"), ((1, 1), "R180")];
     for (((row, column), orientation), (quadrant, got, outline)) in expected.iter().zip(&placed) {
         assert_eq!(quadrant, &(*row, *column));
         assert_eq!(got, orientation, "bitcell at row {row}, column {column}");

@@ -4,11 +4,12 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use common::Scratch;
-use doorport_tiler::netlist::write_spice;
-use doorport_tiler::regfile::bitcell::{self, Params};
+use doorport_tiler::generator::Generator;
+use doorport_tiler::netlist::Netlist;
+use doorport_tiler::regfile::bitcell::{self, Bitcell};
 
 fn model_library() -> PathBuf {
-    let root = std::env::var_os("PDK_ROOT").unwrap_or_else(|| "/opt/pdk".into());
+    let root = std::env::var_os("PDK_ROOT").expect("PDK_ROOT must name the folder that holds sky130A");
     let path = Path::new(&root).join("sky130A/libs.tech/combined/sky130.lib.spice");
     assert!(
         path.is_file(),
@@ -83,8 +84,9 @@ fn bitcell_holds_both_states() {
     let models = model_library();
     let scratch = Scratch::new("spice");
     let netlist = scratch.path().join(format!("{}.spice", bitcell::NAME));
-    let text = write_spice("regfile_bitcell, written by doorport-tiler", &[&bitcell::schematic(&Params::default())]);
-    std::fs::write(&netlist, text).unwrap();
+    let mut cells = Netlist::default();
+    Bitcell::default().schematic(&mut cells);
+    std::fs::write(&netlist, cells.to_spice(bitcell::NAME)).unwrap();
 
     // one run after the other, each loads the models once
     let (q, qb) = operating_point(scratch.path(), "hold_one.sp", &deck(&models, &netlist, 1.2, 0.0));

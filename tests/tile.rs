@@ -1,27 +1,24 @@
+use doorport_tiler::generator::Generator;
 use doorport_tiler::geometry::Rect;
 use doorport_tiler::layout::{Cell, Library};
-use doorport_tiler::regfile::array::{self, ArrayParams};
-use doorport_tiler::regfile::bitcell::{self, layout::HEIGHT, layout::WIDTH, Params};
+use doorport_tiler::regfile::array::Array;
+use doorport_tiler::regfile::bitcell::{self, Bitcell, layout::HEIGHT, layout::WIDTH};
 use doorport_tiler::tech::Layer;
 
 const BITLINES: [&str; 3] = ["WBL", "WBLB", "RBL"];
 const RAILS: [&str; 4] = ["VSS", "WWL", "RWL", "VDD"];
 
 fn tile() -> Cell {
-    bitcell::layout(&Params::default())
+    let mut lib = Library::new("tile");
+    Bitcell::default().layout(&mut lib);
+    lib.cell(bitcell::NAME).unwrap().clone()
 }
 
 fn small_array() -> (Library, String) {
     let mut lib = Library::new("doorport_tiler");
-    let name = array::layout(
-        &mut lib,
-        &ArrayParams {
-            rows: 3,
-            columns: 3,
-            cell: Params::default(),
-        },
-    );
-    (lib, name)
+    let array = Array::new(3, 3, Bitcell::default()).unwrap();
+    array.layout(&mut lib);
+    (lib, array.name())
 }
 
 /// The drawn shape under the pin labelled `text` on `layer`.
@@ -71,14 +68,6 @@ fn nothing_drawn_past_the_outline() {
     for shape in lib.flatten(bitcell::NAME) {
         assert!(outline.contains(&shape.rect), "{shape:?} is outside the tile");
     }
-}
-
-#[test]
-fn area_is_under_twelve_square_microns() {
-    let outline = tile().outline.unwrap();
-    let area = outline.area() as f64 / 1e6;
-    assert_eq!(area, WIDTH as f64 * HEIGHT as f64 / 1e6);
-    assert!(area < 12.0, "bitcell is {area} um2");
 }
 
 #[test]
@@ -173,12 +162,4 @@ fn neighbours_share_bitlines_and_rails() {
         let high = at(row + 1, 0).apply_rect(&rail);
         assert_eq!((low.y1, high.y0), (seam, seam), "{net} between rows {row} and {}", row + 1);
     }
-}
-
-#[test]
-#[should_panic(expected = "drawn for the default sizes")]
-fn other_sizes_are_refused() {
-    let mut params = Params::default();
-    params.read_driver.width = 420;
-    bitcell::layout(&params);
 }

@@ -34,12 +34,14 @@ pub struct StackLayout {
 
 impl Stack {
     pub fn new(kind: MosKind, width: Coord, steps: &[Step]) -> Self {
-        assert!(width >= kind.min_width());
-        Stack {
-            kind,
-            width,
-            steps: steps.to_vec(),
+        let shortest = steps.iter().filter_map(|step| match step {
+            Step::Gate(length) => Some(*length),
+            _ => None,
+        });
+        if let Err(reason) = kind.check(width, shortest.min().unwrap_or(kind.min_length())) {
+            panic!("stack of {steps:?}: {reason}");
         }
+        Stack { kind, width, steps: steps.to_vec() }
     }
 
     /// Number of licons that fit across the strip.
@@ -68,7 +70,6 @@ impl Stack {
                     x += LICON;
                 }
                 Step::Gate(length) => {
-                    assert!(length >= self.kind.min_length().min(150));
                     x += match last {
                         None => DIFF_EXTENSION,
                         Some(Step::Contact) => LICON_GATE_SPACE,
@@ -144,5 +145,24 @@ mod tests {
         assert_eq!(drawn.gates[1].x0 - drawn.gates[0].x1, POLY_SPACE);
         assert_eq!(stack.contacts_across(), 2);
         assert_eq!(cell.shapes.iter().filter(|s| s.layer == Layer::Licon).count(), 4);
+    }
+
+    #[test]
+    fn pmos_at_its_minimum_length_is_drawn() {
+        let stack = Stack::new(MosKind::Plvt, 420, &[Step::Contact, Step::Gate(350), Step::Contact]);
+        let drawn = stack.draw(&mut Cell::new("t"), 0, 0);
+        assert_eq!(drawn.gates[0].width(), 350);
+    }
+
+    #[test]
+    #[should_panic(expected = "pfet_01v8_lvt is 340 nm long")]
+    fn pmos_under_its_minimum_length_is_refused() {
+        Stack::new(MosKind::Plvt, 420, &[Step::Contact, Step::Gate(340), Step::Contact]);
+    }
+
+    #[test]
+    #[should_panic(expected = "nfet_01v8_lvt is 410 nm wide")]
+    fn nmos_under_its_minimum_width_is_refused() {
+        Stack::new(MosKind::Nlvt, 410, &[Step::Contact, Step::Gate(150), Step::Contact]);
     }
 }

@@ -2,8 +2,8 @@
 
 use crate::geometry::{Point, Rect};
 use crate::layout::Cell;
-use crate::tech::rules::*;
 use crate::tech::Layer;
+use crate::tech::rules::*;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum TapKind {

@@ -1,61 +1,43 @@
 //! Bitcell arrays: rows mirrored about their long edge, columns about their short edge.
 
-use super::bitcell;
+use super::bitcell::{self, Bitcell, Port};
+use crate::generator::{Generator, ParamError};
 use crate::geometry::{Orientation, Rect, Transform};
-use crate::layout::{Cell, Library};
-use crate::netlist::Subckt;
-use crate::tech::Layer;
+use crate::layout::{Cell, Library, Pin};
+use crate::netlist::{Netlist, Subckt};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub struct ArrayParams {
-    pub rows: usize,
-    pub columns: usize,
-    pub cell: bitcell::Params,
+pub struct Array {
+    rows: usize,
+    columns: usize,
+    cell: Bitcell,
 }
 
-pub fn name(p: &ArrayParams) -> String {
-    format!("regfile_bitcell_{}x{}", p.rows, p.columns)
+impl Array {
+    pub fn new(rows: usize, columns: usize, cell: Bitcell) -> Result<Array, ParamError> {
+        if rows == 0 || columns == 0 {
+            let name = format!("regfile_bitcell_{rows}x{columns}");
+            return Err(ParamError::new(&name, "an array needs at least one row and one column"));
+        }
+        Ok(Array { rows, columns, cell })
+    }
+
+    pub fn rows(&self) -> usize {
+        self.rows
+    }
+
+    pub fn columns(&self) -> usize {
+        self.columns
+    }
 }
 
 /// Net of a bitcell port at a given row and column of the array.
-fn net(port: &str, row: usize, column: usize) -> String {
+fn net(port: Port, row: usize, column: usize) -> String {
     match port {
-        "WBL" | "WBLB" | "RBL" => format!("{port}{column}"),
-        "WWL" | "RWL" => format!("{port}{row}"),
-        _ => port.to_string(),
+        Port::Wbl | Port::Wblb | Port::Rbl => format!("{}{column}", port.net()),
+        Port::Wwl | Port::Rwl => format!("{}{row}", port.net()),
+        Port::Vdd | Port::Vss => port.net().to_string(),
     }
-}
-
-pub fn ports(p: &ArrayParams) -> Vec<String> {
-    let mut ports = Vec::new();
-    for column in 0..p.columns {
-        for port in ["WBL", "WBLB", "RBL"] {
-            ports.push(net(port, 0, column));
-        }
-    }
-    for row in 0..p.rows {
-        for port in ["WWL", "RWL"] {
-            ports.push(net(port, row, 0));
-        }
-    }
-    ports.push("VDD".into());
-    ports.push("VSS".into());
-    ports
-}
-
-pub fn schematic(p: &ArrayParams) -> Subckt {
-    let cell = bitcell::schematic(&p.cell);
-    let ports = ports(p);
-    let port_refs: Vec<&str> = ports.iter().map(String::as_str).collect();
-    let mut s = Subckt::new(name(p), &port_refs);
-    for row in 0..p.rows {
-        for column in 0..p.columns {
-            let nets: Vec<String> = bitcell::PORTS.iter().map(|port| net(port, row, column)).collect();
-            let refs: Vec<&str> = nets.iter().map(String::as_str).collect();
-            s.instance(&format!("bit_{row}_{column}"), &cell, &refs);
-        }
-    }
-    s
 }
 
 pub fn placement(row: usize, column: usize) -> Transform {
@@ -74,47 +56,78 @@ pub fn placement(row: usize, column: usize) -> Transform {
     Transform::new(orientation, x, y)
 }
 
-/// Adds the bitcell and the array to `lib`, and returns the array's name.
-pub fn layout(lib: &mut Library, p: &ArrayParams) -> String {
-    let tile = bitcell::layout(&p.cell);
-    let pins: Vec<(Layer, String, Rect)> = tile
-        .shapes
-        .iter()
-        .filter(|s| matches!(s.layer, Layer::Met1Pin | Layer::Met2Pin))
-        .map(|s| {
-            let layer = if s.layer == Layer::Met1Pin { Layer::Met1 } else { Layer::Met2 };
-            let text = tile
-                .labels
-                .iter()
-                .find(|l| Some(l.layer) == layer.label() && s.rect.contains_point(l.at))
-                .map(|l| l.text.clone())
-                .expect("every pin has a label");
-            (layer, text, s.rect)
-        })
-        .collect();
-    lib.add(tile);
+impl Generator for Array {
+    fn name(&self) -> String {
+        format!("regfile_bitcell_{}x{}", self.rows, self.columns)
+    }
 
-    let name = name(p);
-    let mut cell = Cell::new(name.clone());
-    let (w, h) = (bitcell::layout::WIDTH, bitcell::layout::HEIGHT);
-    cell.outline = Some(Rect::new(0, 0, w * p.columns as i64, h * p.rows as i64));
-    let mut labelled: Vec<(String, Rect)> = Vec::new();
-    for row in 0..p.rows {
-        for column in 0..p.columns {
-            let t = placement(row, column);
-            cell.place(bitcell::NAME, &format!("bit_{row}_{column}"), t);
-            for (layer, text, rect) in &pins {
-                let net = net(text, row, column);
-                let placed = t.apply_rect(rect);
-                let seen = labelled.iter().any(|(n, r)| *n == net && (r.contains(&placed) || placed.contains(r) || r.intersection(&placed).is_some()));
-                if !seen {
-                    cell.rect(*layer, placed);
-                    cell.port(*layer, &net, placed);
-                    labelled.push((net, placed));
+    fn ports(&self) -> Vec<String> {
+        let mut ports = Vec::new();
+        for column in 0..self.columns {
+            for port in [Port::Wbl, Port::Wblb, Port::Rbl] {
+                ports.push(net(port, 0, column));
+            }
+        }
+        for row in 0..self.rows {
+            for port in [Port::Wwl, Port::Rwl] {
+                ports.push(net(port, row, 0));
+            }
+        }
+        ports.push(Port::Vdd.net().to_string());
+        ports.push(Port::Vss.net().to_string());
+        ports
+    }
+
+    fn schematic(&self, netlist: &mut Netlist) {
+        self.cell.schematic(netlist);
+        let cell = netlist.subckt(bitcell::NAME).expect("bitcell subcircuit").clone();
+        let mut s = Subckt::new(self.name(), &self.ports());
+        for row in 0..self.rows {
+            for column in 0..self.columns {
+                let nets: Vec<String> = Port::ALL.iter().map(|&port| net(port, row, column)).collect();
+                s.instance(&format!("bit_{row}_{column}"), &cell, &nets);
+            }
+        }
+        netlist.add(s);
+    }
+
+    /// Every bitcell pin is copied up under its array net, except where a pin of that net already overlaps it.
+    fn layout(&self, library: &mut Library) -> Vec<Pin> {
+        let tile_pins = self.cell.layout(library);
+
+        let mut cell = Cell::new(self.name());
+        let (w, h) = (bitcell::layout::WIDTH, bitcell::layout::HEIGHT);
+        cell.outline = Some(Rect::new(0, 0, w * self.columns as i64, h * self.rows as i64));
+        for row in 0..self.rows {
+            for column in 0..self.columns {
+                let t = placement(row, column);
+                cell.place(bitcell::NAME, &format!("bit_{row}_{column}"), t);
+                for pin in &tile_pins {
+                    let port = Port::from_net(&pin.net).expect("bitcell pins name its ports");
+                    let net = net(port, row, column);
+                    let placed = t.apply_rect(&pin.rect);
+                    let seen = cell.pins.iter().any(|p| p.net == net && p.rect.intersection(&placed).is_some());
+                    if !seen {
+                        cell.rect(pin.layer, placed);
+                        cell.port(pin.layer, &net, placed);
+                    }
                 }
             }
         }
+        library.add(cell)
     }
-    lib.add(cell);
-    name
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn empty_arrays_are_refused() {
+        for (rows, columns) in [(0, 3), (3, 0)] {
+            let error = Array::new(rows, columns, Bitcell::default()).unwrap_err();
+            assert!(error.to_string().contains("at least one row"), "{error}");
+        }
+        assert!(Array::new(1, 1, Bitcell::default()).is_ok());
+    }
 }

@@ -1,9 +1,9 @@
-use super::{Params, NAME};
+use super::{NAME, Params, Port};
 use crate::geometry::{Coord, Point, Rect};
 use crate::layout::Cell;
-use crate::primitives::contact::{mcon, poly_contact, via1, Direction};
-use crate::primitives::mos::{Stack, Step, StackLayout};
-use crate::primitives::tap::{implant, tap, Tap, TapKind};
+use crate::primitives::contact::{Direction, mcon, poly_contact, via1};
+use crate::primitives::mos::{Stack, StackLayout, Step};
+use crate::primitives::tap::{Tap, TapKind, implant, tap};
 use crate::tech::rules::*;
 use crate::tech::{Layer, MosKind};
 
@@ -36,11 +36,7 @@ struct Strips {
     pull_up: StackLayout,
 }
 
-pub fn layout(p: &Params) -> Cell {
-    // The tracks and strip origins were placed for the default sizes. Other sizes
-    // need a new floorplan, so they are refused rather than drawn as a broken tile.
-    assert_eq!(*p, Params::default(), "the bitcell floorplan is drawn for the default sizes");
-
+pub(super) fn draw(p: &Params) -> Cell {
     let mut cell = Cell::new(NAME);
     cell.outline = Some(Rect::new(0, 0, WIDTH, HEIGHT));
     cell.rect(Layer::Boundary, Rect::new(0, 0, WIDTH, HEIGHT));
@@ -144,7 +140,15 @@ fn cross_couple(cell: &mut Cell, s: &Strips) {
     cell.rect(Layer::Poly, Rect::new(q_poly.x0, q_poly.y0, pd_b.x0, q_poly.y1));
 
     // one nitride cut over both poly contacts
-    cell.rect(Layer::Npc, Rect::new(qb_center.x - LICON / 2 - NPC_ENCLOSURE, Q_TRACK - NPC_ENCLOSURE, q_x + LICON / 2 + NPC_ENCLOSURE, QB_TRACK + LICON + NPC_ENCLOSURE));
+    cell.rect(
+        Layer::Npc,
+        Rect::new(
+            qb_center.x - LICON / 2 - NPC_ENCLOSURE,
+            Q_TRACK - NPC_ENCLOSURE,
+            q_x + LICON / 2 + NPC_ENCLOSURE,
+            QB_TRACK + LICON + NPC_ENCLOSURE,
+        ),
+    );
 
     // Q: storage contact, pull-up contact and the Q pad
     let q_n_li = q_n.expand_xy(0, LI_LICON_ENCLOSURE_ONE);
@@ -162,7 +166,10 @@ fn cross_couple(cell: &mut Cell, s: &Strips) {
     cell.rect(Layer::Li, Rect::new(qb_n_li.x0, QB_TRACK, qb_p_li.x1, qb_p_li.y1));
     let qb_track = Rect::new(qb_cut.x0, QB_TRACK, qb_n_li.x1, QB_TRACK + LI_WIDTH);
     cell.rect(Layer::Li, qb_track);
-    cell.rect(Layer::Li, Rect::new(qb_cut.x0 - LI_LICON_ENCLOSURE_ONE, qb_cut.y0, qb_cut.x1, qb_cut.y1 + LI_LICON_ENCLOSURE_ONE));
+    cell.rect(
+        Layer::Li,
+        Rect::new(qb_cut.x0 - LI_LICON_ENCLOSURE_ONE, qb_cut.y0, qb_cut.x1, qb_cut.y1 + LI_LICON_ENCLOSURE_ONE),
+    );
     cell.label(Layer::LiLabel, "QB", qb_track.center());
 }
 
@@ -179,7 +186,7 @@ fn wordline_contacts(cell: &mut Cell, s: &Strips) {
     }
     let wwl = Rect::new(0, WWL_TRACK.0, WIDTH, WWL_TRACK.1);
     cell.rect(Layer::Met1, wwl);
-    cell.port(Layer::Met1, "WWL", wwl);
+    cell.port(Layer::Met1, Port::Wwl, wwl);
 
     // RWL on the read access gate, above the read strip
     let access = s.read.gates[1];
@@ -190,23 +197,20 @@ fn wordline_contacts(cell: &mut Cell, s: &Strips) {
     mcon(cell, center, Direction::Horizontal);
     let rwl = Rect::new(0, RWL_TRACK.0, WIDTH, RWL_TRACK.1);
     cell.rect(Layer::Met1, rwl);
-    cell.port(Layer::Met1, "RWL", rwl);
+    cell.port(Layer::Met1, Port::Rwl, rwl);
 }
 
 fn bitline_contacts(cell: &mut Cell, s: &Strips) {
-    let lines = [
-        ("WBL", s.storage.contacts[0]),
-        ("WBLB", s.storage.contacts[4]),
-        ("RBL", s.read.contacts[1]),
-    ];
-    for (name, contact) in lines {
+    let lines =
+        [(Port::Wbl, s.storage.contacts[0]), (Port::Wblb, s.storage.contacts[4]), (Port::Rbl, s.read.contacts[1])];
+    for (port, contact) in lines {
         cell.rect(Layer::Li, contact.expand_xy(0, LI_LICON_ENCLOSURE_ONE));
         let first = Rect::new(contact.x0, contact.y0, contact.x1, contact.y0 + LICON);
         mcon(cell, first.center(), Direction::Vertical);
         let (_, pad) = via1(cell, first.center(), Direction::Vertical);
         let line = Rect::new(pad.x0, 0, pad.x1, HEIGHT);
         cell.rect(Layer::Met2, line);
-        cell.port(Layer::Met2, name, line);
+        cell.port(Layer::Met2, port, line);
     }
 }
 
@@ -215,8 +219,8 @@ fn supplies(cell: &mut Cell, s: &Strips) -> [Tap; 2] {
     let vdd_rail = Rect::new(0, HEIGHT - RAIL, WIDTH, HEIGHT);
     cell.rect(Layer::Met1, vss_rail);
     cell.rect(Layer::Met1, vdd_rail);
-    cell.port(Layer::Met1, "VSS", vss_rail);
-    cell.port(Layer::Met1, "VDD", vdd_rail);
+    cell.port(Layer::Met1, Port::Vss, vss_rail);
+    cell.port(Layer::Met1, Port::Vdd, vdd_rail);
 
     let vss_mcon_y = RAIL_MCON_INSET + MCON / 2;
     let vdd_mcon_y = HEIGHT - RAIL_MCON_INSET - MCON / 2;

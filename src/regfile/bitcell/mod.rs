@@ -3,13 +3,25 @@
 pub mod layout;
 mod schematic;
 
-pub use layout::layout;
-pub use schematic::schematic;
-
+use crate::generator::{Generator, ParamError};
 use crate::geometry::Coord;
+use crate::layout::{Library, Pin};
+use crate::netlist::Netlist;
+use crate::ports;
 
 pub const NAME: &str = "regfile_bitcell";
-pub const PORTS: [&str; 7] = ["WBL", "WBLB", "RBL", "WWL", "RWL", "VDD", "VSS"];
+
+ports! {
+    pub enum Port {
+        Wbl = "WBL",
+        Wblb = "WBLB",
+        Rbl = "RBL",
+        Wwl = "WWL",
+        Rwl = "RWL",
+        Vdd = "VDD",
+        Vss = "VSS",
+    }
+}
 
 /// Width and length of one device, in nm.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -36,5 +48,66 @@ impl Default for Params {
             read_driver: Size { width: 840, length: 150 },
             read_access: Size { width: 840, length: 150 },
         }
+    }
+}
+
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub struct Bitcell {
+    params: Params,
+}
+
+impl Bitcell {
+    /// The tracks and strip origins of the layout were placed for the default sizes. Other sizes need a
+    /// new floorplan, so they are refused here rather than drawn as a broken tile.
+    pub fn new(params: Params) -> Result<Bitcell, ParamError> {
+        if params != Params::default() {
+            return Err(ParamError::new(NAME, "the floorplan is drawn for the default sizes only"));
+        }
+        Ok(Bitcell { params })
+    }
+
+    pub fn params(&self) -> &Params {
+        &self.params
+    }
+}
+
+impl Generator for Bitcell {
+    fn name(&self) -> String {
+        NAME.to_string()
+    }
+
+    fn ports(&self) -> Vec<String> {
+        Port::names()
+    }
+
+    fn schematic(&self, netlist: &mut Netlist) {
+        netlist.add(schematic::schematic(&self.params));
+    }
+
+    fn layout(&self, library: &mut Library) -> Vec<Pin> {
+        library.add(layout::draw(&self.params))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn other_sizes_are_refused() {
+        let mut params = Params::default();
+        params.read_driver.width = 420;
+        let error = Bitcell::new(params).unwrap_err();
+        assert_eq!(error.to_string(), "regfile_bitcell: the floorplan is drawn for the default sizes only");
+        assert_eq!(Bitcell::new(Params::default()), Ok(Bitcell::default()));
+    }
+
+    #[test]
+    fn ports_read_back_from_their_nets() {
+        for &port in Port::ALL {
+            assert_eq!(Port::from_net(port.net()), Some(port));
+        }
+        assert_eq!(Port::from_net("Q"), None);
+        assert_eq!(Port::names(), ["WBL", "WBLB", "RBL", "WWL", "RWL", "VDD", "VSS"]);
     }
 }

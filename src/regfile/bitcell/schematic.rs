@@ -1,9 +1,10 @@
-use super::{Params, NAME, PORTS};
+use super::{NAME, Params, Port};
 use crate::netlist::Subckt;
 use crate::tech::MosKind::{Nlvt, Plvt};
 
 pub fn schematic(p: &Params) -> Subckt {
-    let mut s = Subckt::new(NAME, &PORTS);
+    let ports = Port::names();
+    let mut s = Subckt::new(NAME, &ports);
 
     // storage latch
     s.mos("pull_up_a", Plvt, ["Q", "QB", "VDD", "VDD"], p.pull_up.width, p.pull_up.length);

@@ -18,7 +18,12 @@ versions served by crates.io here; `Cargo.lock` pins them.
 | `make` | builds the crate and writes every view that exists into `build/` (`build/gds`, `build/spice`) |
 | `make test` | runs the unit and integration tests, the margin code's tests, the build, and `signoff run signoff/regfile.toml` |
 
-The front end can also be called alone: `target/release/doorport-tiler regfile --words 8 --out build`.
+The front end can also be called alone, as `target/release/doorport-tiler` after the build. Its usage, as
+`--help` prints it, is `doorport-tiler regfile --words <N> --out <DIR>`. The words are checked against the
+range 4 to 16, and a run that fails leaves nothing behind in `DIR`.
+
+`.ci/run` also runs `cargo fmt --check` (with the settings of `rustfmt.toml`) and
+`cargo clippy --all-targets -- -D warnings` ahead of `make test`.
 
 ## Sign-off
 

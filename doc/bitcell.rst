@@ -115,7 +115,7 @@ fixed seeds.
      - ss_hot 463.9, ff_cold 478.0, sf 428.3, fs 381.6 mV
      - ``signoff sim signoff/regfile.toml hold --corner C --samples 50``
    * - Read current into RBL (RBL, RWL and Q at 1.2 V)
-     - ss_hot 68.7, tt 97.1, ff_cold 138.7, sf 118.8, fs 76.2 uA
+     - ss_hot 68.7, tt 97.12, ff_cold 138.7, sf 118.8, fs 76.2 uA
      - ``signoff sim signoff/regfile.toml ports --corner C``
    * - Hold noise margin, worst of 50 samples at fs and 85 C
      - 380.0 mV
@@ -141,21 +141,44 @@ still leaves more than 300 mV between a driven-low WBL and the trip point.
 
 The leakage at fs is more than a hundred times that at tt. It comes from the
 off pull-up, because the kit's fs section makes the lvt pMOS much leakier at
-L = 0.5 um. ``tb/off_pair_alone.sp``, one off pull-up and one off pull-down
-across 1.2 V, gives 63.3 pA in the tt section and 7821 pA in the fs section,
-close to the cell's 69.9 pA and 7826 pA (the cell adds the off access and read
-devices). The leakage row of the specification is held at tt only, but the
+L = 0.5 um. The leakage row of the specification is held at tt only, but the
 idle-off pMOS of the periphery (R8 of the design review) should be sized with
 this corner in view.
 
-The read current is not simulated by the sign-off, so it was checked once
-against a second simulation. ``tb/read_stack_alone.sp`` runs the two read
-devices alone on the kit's combined library at tt and 27 C and gives
-97.12 uA, the same as the extracted cell's 97.12 uA to four digits. The
-extraction adds only capacitance to this cell, so the two agree.
+Second simulations
+------------------
 
-The write trip point was checked the same way. ``tb/write_trip_check.sp``
-raises WWL on the extracted cell holding a 1 at tt and 27 C, with WBL held
-20 mV on either side of the 431 mV found by the DC sweep. After 20 ns, ``Q``
-sits at 0.15 V with WBL at 0.41 V (the cell was written) and at 1.05 V with
-WBL at 0.45 V (it was not).
+The sign-off judges none of the figures of the ports bench, so the read
+current, the idle leakage and the write trip point were each checked once by
+a second simulation. The decks are in ``tb/bitcell/`` and load the kit's
+combined library through ``$PDK_ROOT`` at 27 C. They are run from the
+project's root, because ``write_trip_check.sp`` includes the extracted netlist
+that a sign-off leaves in ``build/signoff/regfile/netlists/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 22 40
+
+   * - Check
+     - Result
+     - Command
+   * - Read stack alone (two nfet_01v8_lvt 0.84/0.15 in series, RBL and
+       both gates at 1.2 V), tt
+     - 97.12 uA
+     - ``ngspice -b tb/bitcell/read_stack_alone.sp``
+   * - One off pull-up and one off pull-down across 1.2 V, tt
+     - 63.3 pA
+     - ``ngspice -b tb/bitcell/off_pair_alone.sp``
+   * - The same pair, fs
+     - 7821 pA
+     - ``sed '/^\.lib/s/ tt$/ fs/' tb/bitcell/off_pair_alone.sp | ngspice -b``
+   * - ``Q`` of the extracted cell 20 ns after WWL rises on a stored 1, tt
+     - 0.15 V with WBL at 0.41 V, 1.05 V with WBL at 0.45 V
+     - ``ngspice -b tb/bitcell/write_trip_check.sp``
+
+The read stack alone gives the extracted cell's read current at tt to four
+digits, because the extraction adds only capacitance to this cell. The off
+pair comes close to the cell's leakage at both corners, and the cell adds the
+off access and read devices. The write check holds WBL 20 mV on either side of
+the trip point that the DC sweep found at tt. The cell is written below it and
+keeps its 1 above it, so the transient agrees with the sweep.

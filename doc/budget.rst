@@ -35,10 +35,10 @@ Measured figures
      - ``bash .ci/run``; on 2 cores the release build takes 89 s and the
        sign-off 56 s
 
-The first estimate of 10 s per model load holds only for the ``.lib`` form.
-The sign-off includes the model files directly and loads them in well under a
-second, so a hold sample costs about 1 s and the 50 samples of ``hold_snm``
-take under a minute on two cores.
+The first estimate of about 10 s per model load, on which R4 of the design
+review was counted, comes close only for the ``.lib`` form. The sign-off
+includes the model files directly and loads them in well under a second, so
+the 50 samples of ``hold_snm`` take under a minute on two cores.
 
 Runs per sign-off
 -----------------

@@ -4,18 +4,19 @@ Design review
 The register file sits between the cyclic ADC and the cyclic DAC of the
 arithmetic cell and holds 4 to 16 words of 8 bits, with one write port and one
 read port. The residue stage is the times-two step of the cyclic ADC, built on
-the shared-bias op-amp pair. The table below lists each case in which the plan
-in the architecture would have failed, the fix we took, and the run that must
-show the fix works. Rows R1 to R9 keep the numbering of the design review of
-the architecture.
+the shared-bias op-amp pair. The table below lists each case in which the
+architecture, as first written, would have failed, the fix we took, and the
+run that must show the fix works. Rows R1 to R9 keep the numbering of the
+design review of the architecture.
 
 So far the 8T bitcell ``regfile_bitcell`` and the mirrored 3x3 array
 ``regfile_bitcell_3x3`` are built. Both are clean in DRC and LVS, and the
-bitcell is clean in the KLayout deck and in Magic's full rules. The bitcell
-measures 3.96 um by 2.845 um (11.27 um2 against the 12 um2 of
-``bitcell_area``). Its extracted netlist is run by ``tb/hold_snm.sp`` over 50
-fixed-seed mismatch samples for ``hold_snm``, and ``tb/snm.py`` takes the
-margin by the rotated-axes method with a square search as a second method.
+bitcell is clean in the KLayout deck and in Magic's full rules. Its size and
+its figures against ``bitcell_area`` and ``hold_snm`` are given in the
+Results of regfile_bitcell. The extracted netlist is run by
+``tb/bitcell/hold_snm.sp`` over fixed-seed mismatch samples for ``hold_snm``,
+and ``tb/bitcell/snm.py`` takes the margin by the rotated-axes method with a
+square search as a second method.
 The periphery, the tiler, the 8x8 block, the read, pattern and leakage
 benches, the Liberty, the Verilog, the faults and the residue stage are not
 built yet, and they are held on the pending list.
@@ -53,8 +54,8 @@ Findings
    * - R2
      - At ss and 85 C, shrinking one read-stack device to 0.42 um raises the
        time from RWL to RBL at 0.6 V from 170 ps to 245 to 252 ps, and
-       shrinking both raises it to 323 ps. The read is planned at about 2.4 ns
-       against 4 ns, so a fault aimed at ``read_access`` could never fail.
+       shrinking both raises it to 323 ps. The read is planned well inside
+       4 ns (R3), so a fault aimed at ``read_access`` could never fail.
      - serious
      - The read bench also prints the bitline time (RWL at 50 % to the sense
        output at 50 %), and our own binding row in ``signoff/regfile.toml``
@@ -72,7 +73,7 @@ Findings
        0.25 ns (ss, 85 C, PMOS at L = 0.35 um), the flop, predecoder, gate,
        driver, bitline, sense, latch and output driver take 12 to 15 gate
        delays, 3.2 to 3.9 ns before extraction, and a CLK high phase sized
-       from 1.1 ns would latch a precharged bitline.
+       from that budget would latch a precharged bitline.
      - serious
      - Latched addresses take the flop and predecoder out of the read path,
        which leaves 9 gate delays (about 2.4 ns). Read-path PMOS keep
@@ -84,19 +85,21 @@ Findings
        ``ss_hot``, and an FO4 run at ss and 85 C recorded in the datasheet.
        Not built yet.
    * - R4
-     - Every ngspice run spends about 10 s loading the kit's models, and every
-       mismatch sample is its own run. The first limits asked for 269 runs,
-       about 49 core-minutes of model loading alone before any pattern, DRC,
-       LVS or extraction.
+     - Every ngspice run loads the kit's models first, and every mismatch
+       sample is its own run. The first limits asked for 269 runs, which at
+       the first estimate of the load time came to about 49 core-minutes of
+       model loading alone before any pattern, DRC, LVS or extraction.
      - serious
      - The 200-sample stretch row was removed from the limits. The
-       budget counts runs (50 hold, 12 pattern, 5 read, 1 leakage, plus the
-       faults' copies) and caps a pattern run at 2 minutes of one core. The
-       4-word and 16-word blocks join the same CI run only if the measured
-       total still fits.
-     - CI time and run count of each sign-off. The measured figures are in
-       the budget document (``doc/budget.rst``). The 50 hold samples of this
-       landing exist. The pattern, read and leakage runs are not built yet.
+       budget counts the runs of each bench, plus the faults' copies, and
+       caps the time of a pattern run (Run and time budget, Runs per
+       sign-off). The 4-word and 16-word blocks join the same CI run only if
+       the measured total still fits.
+     - CI time and run count of each sign-off. The model load time, against
+       the first estimate, is measured by ``ngspice -b`` on the header of a
+       hold run (Run and time budget, Measured figures). The hold samples of
+       this landing exist. The pattern, read and leakage runs are not built
+       yet.
    * - R5
      - With the summing node on a single common-source device followed by a
        second common-source stage, the op-amp gain is about +3000. The loop
@@ -126,7 +129,7 @@ Findings
        250 fF), the 20/1 input devices drop the feedback factor to about
        0.35, the second stage loses 17 dB of gain at VCM + 0.5 V, and small
        MIM capacitors mismatch by more than a quarter LSB. The terms add up
-       to 1.9 to 2.4 mV against 0.98 mV while ``dc_gain`` still passes at
+       to 1.9 to 2.4 mV against half an LSB while ``dc_gain`` still passes at
        the operating point.
      - serious
      - Cs = Cf of at least 0.5 pF each (at least 56 um2 per capacitor), a
@@ -135,7 +138,8 @@ Findings
        add up to 0.9 mV. C3 shows that the noise term does not fit this
        budget.
      - ``residue_error`` at every corner, ``residue_error_mismatch``, and a
-       gain-versus-output bench held to 70 dB by our own row. Not built yet.
+       gain-versus-output bench held to that gain by our own row. Not built
+       yet.
    * - R8
      - At tt and 27 C the bitcell takes about 68 pA per bit, which leaves
        about 2 nA for the whole periphery of the 8x8 block under the 100 pA
@@ -144,12 +148,13 @@ Findings
        The estimate is 200 to 400 pA per bit.
      - moderate
      - Idle-off PMOS outside the read path use L = 1 um, which leaks about
-       twelve times less. The read-path drivers keep L = 0.35 um for speed,
-       and the miss of the stretch row is recorded with its figure.
+       twelve times less. The read-path drivers keep the length of R3 for
+       speed, and the miss of the stretch row is recorded with its figure.
      - Leakage bench on the extracted 8x8 block for ``leakage_per_bit`` at
-       ``tt``, printed on every sign-off. Not built yet. The extracted
-       bitcell alone draws 69.9 pA at tt and 27 C (``doc/bitcell.rst``),
-       and 7.8 nA at fs, where the off lvt pull-up leaks most.
+       ``tt``, printed on every sign-off. Not built yet. The idle leakage of
+       the extracted bitcell alone is given per corner in the Results of
+       regfile_bitcell. It is highest at fs, where the off lvt pull-up leaks
+       most.
    * - R9
      - In the kit's combined models the corner named sf gives 107 uA for a
        0.42/0.15 lvt NMOS against 86 uA at tt, and fs gives 65 uA, the
@@ -159,8 +164,8 @@ Findings
      - Corners are named as the kit names them. Any statement of which
        device is fast at a skewed corner comes from a device sweep.
      - The corner list of the specification uses the kit's names (``sf``,
-       ``fs``) and exists. The bitcell's read current (``doc/bitcell.rst``)
-       is 118.8 uA at sf and 76.2 uA at fs, so the nMOS is the fast device
+       ``fs``) and exists. The bitcell's read current (regfile_bitcell,
+       Results) is higher at sf than at fs, so the nMOS is the fast device
        at sf, as found here. The device sweep in the datasheet is not built
        yet.
    * - C1
@@ -182,8 +187,8 @@ Findings
      - No minimum CLK low time or decode setup time is published. With a
        1 ns low phase at ss and 85 C, the latches open late on the later tap
        and the decode of the new address has not settled at the rising edge,
-       so the old word stays selected for about 0.5 ns while a read bitline
-       discharges in 0.17 ns.
+       so the old word stays selected for about 0.5 ns, more than a read
+       bitline needs to discharge (R2).
      - serious
      - A minimum CLK low time and setup times for WE and the addresses are
        published, characterised so that no unselected wordline pulses and
@@ -192,38 +197,34 @@ Findings
        published minimum time and every input at its setup time, at
        ``ss_hot`` and ``ff_cold``. Not built yet.
    * - C3
-     - Sampling on Cs + Cf leaves sqrt(2kT/C) at the output with C = Cs = Cf.
-       At 0.5 pF this is sqrt(2 x 1.380649e-23 x 300 / 0.5e-12) = 0.129 mV
-       rms at 300 K and 0.141 mV rms at 358 K, so 0.42 mV at three sigma and
-       85 C. With the other three lines at 0.8 mV the total is at least
-       1.22 mV against 0.98 mV. A transient has no thermal noise, so the
-       residue rows can pass with capacitors that are too small.
+     - The kT/C noise sampled on Cs and Cf at 0.5 pF, taken at three sigma
+       and 85 C, does not fit beside the other lines of the R7 budget (the
+       arithmetic is in Residue stage, Rules for the first design). A
+       transient has no thermal noise, so the residue rows can pass with
+       capacitors that are too small.
      - serious
      - Noise gets its own budget line at three sigma and 85 C, op-amp noise
-       included. Cs and Cf are raised until the total closes, starting near
-       2 pF each. At 2 pF kT/C alone is 0.070 mV rms at 358 K (0.21 mV at
-       three sigma), which still gives 1.01 mV with the other lines as they
-       stand, so every line is worked out again at the new size.
+       included. Cs and Cf are raised until the total closes, and every line
+       is worked out again at the new size.
      - Noise analysis of the residue stage at 85 C against the noise line.
        Not built yet.
    * - C4
-     - The plan switches Cs both to a reference set by the bit and to the
-       VCM line, and gives D no levels. Following the VCM line, Vin =
-       VCM - 0.2 V gives 2 Vin - VCM = VCM - 0.4 V, outside the span of
-       VCM +/- 0.25 V. The correct residue is VCM - 0.15 V, with Cs at
-       VCM - 0.25 V.
+     - The architecture switches Cs both to a reference set by the bit and
+       to the VCM line, and gives D no levels. Following the VCM line, Vin =
+       VCM - 0.2 V gives 2 Vin - VCM = VCM - 0.4 V, outside the output span.
      - serious
-     - Cs switches to VCM + D VREF, with D = +1 or -1 and VREF = 0.25 V.
-     - Residue bench for ``residue_error`` swept over the whole input span
-       from VCM - 0.25 V to VCM + 0.25 V. Not built yet.
+     - Cs switches to VCM + D VREF, with D = +1 or -1. The rule, VREF and
+       a worked example are in Residue stage, Rules for the first design.
+     - Residue bench for ``residue_error`` swept over the whole input span.
+       Not built yet.
 
 Second review
 -------------
 
-Cases C1 to C4 were entered from a second reading of the plan and the
-specification, and nothing was simulated for them. The parts they concern are
-not built, so each case stays on the pending list until its part is built and
-simulated. C1 and C2 are held as the register file's rows
+Cases C1 to C4 were entered from a second reading of the architecture and
+the specification, and nothing was simulated for them. The parts they concern
+are not built, so each case stays on the pending list until its part is built
+and simulated. C1 and C2 are held as the register file's rows
 ``late_address_capture`` and ``short_low_phase`` until its periphery and the
 pattern bench exist, and C3 and C4 are held under the residue stage
 (``residue:*``).

@@ -5,7 +5,7 @@ The register file holds 4 to 16 words of 8 bits, with one write port and one
 read port, between the cyclic ADC and the cyclic DAC of the arithmetic cell.
 Words are rows of ``regfile_bitcell`` and bits are columns, with no column
 multiplexer. So far only the bitcell and a 3x3 array are drawn (see
-``doc/bitcell.rst``); this page holds the rules that the periphery must be
+regfile_bitcell), and this page holds the rules that the periphery must be
 built to.
 
 Ports
@@ -60,13 +60,13 @@ latches take the clock from two taps of the clock buffer.
   early tap at the rising edge, before any wordline gate opens, and opens with
   the late tap at the falling edge, after every wordline gate has closed. An
   input that changes just after the rising edge, as one from a controller
-  flop on the same CLK does, is not taken in the same cycle (second review
+  flop on the same CLK does, is not taken in the same cycle (Design review,
   C1, row ``late_address_capture``).
 * The datasheet and the Liberty give a minimum CLK low time and setup times
   for WE, WADDR and RADDR as well as the minimum CLK high time. They are set
   so that no wordline of an unselected word pulses at the rising edge and the
   read bitlines are fully precharged. The pattern bench runs at those limits
-  and with inputs that move at the published hold time (second review C2,
+  and with inputs that move at the published hold time (Design review, C2,
   row ``short_low_phase``).
 
 A write and a read of different words in the same cycle are independent. A

@@ -1,4 +1,4 @@
-"""Tests of tb/snm.py, the hold static noise margin."""
+"""Tests of tb/bitcell/snm.py, the hold static noise margin."""
 
 import importlib.util
 import math
@@ -9,7 +9,7 @@ import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "tb" / "snm.py"
+SCRIPT = ROOT / "tb" / "bitcell" / "snm.py"
 CASES = ROOT / "tests" / "cases" / "snm"
 
 spec = importlib.util.spec_from_file_location("snm", SCRIPT)
@@ -32,9 +32,9 @@ def inverter(low_knee, high_knee, high=VDD, low=0.0):
     return output
 
 
-def sweep(knees=()):
-    """0 to VDD in 1 mV steps, with the knees added so that the polyline has the exact corners."""
-    return sorted({round(VDD * step / 1200, 12) for step in range(1201)} | set(knees))
+def sweep(knees=(), steps=1200):
+    """0 to VDD in equal steps (1 mV by default), with the knees added so that the polyline has the exact corners."""
+    return sorted({round(VDD * step / steps, 12) for step in range(steps + 1)} | set(knees))
 
 
 def write(path, rows):
@@ -43,11 +43,11 @@ def write(path, rows):
     path.write_text("\n".join(lines) + "\n")
 
 
-def cell_files(folder, drives_qb, drives_q, knees=()):
+def cell_files(folder, drives_qb, drives_q, knees=(), steps=1200):
     """The two sweeps of a cell whose Q drives QB through drives_qb and QB drives Q through drives_q."""
     force_q, force_qb = folder / "hold_q.txt", folder / "hold_qb.txt"
-    write(force_q, [(q / VDD, q, drives_qb(q)) for q in sweep(knees)])
-    write(force_qb, [(qb / VDD, drives_q(qb), qb) for qb in sweep(knees)])
+    write(force_q, [(q / VDD, q, drives_qb(q)) for q in sweep(knees, steps)])
+    write(force_qb, [(qb / VDD, drives_q(qb), qb) for qb in sweep(knees, steps)])
     return force_q, force_qb
 
 
@@ -139,6 +139,36 @@ class ClosedForm(Folder):
         self.assertAlmostEqual(figures["snm_q1_mv"], (15 / 13 - 0.55) * 1e3, delta=0.1)
 
 
+class Metastable(Folder):
+    # fB = (0.35, 0.55) and fA = (0.60, 0.70) cross in the middle where both are on their slopes,
+    # QB = 1.2 - 6 (Q - 0.35) and Q = 1.2 - 12 (QB - 0.60). The first gives QB = 3.3 - 6 Q, so
+    # Q = 1.2 - 12 (2.7 - 6 Q) = 72 Q - 31.2, Q = 31.2 / 71 = 0.43944 V and QB = 3.3 - 6 Q = 0.66338 V.
+    # Both lie between the knees of their curves. Swapping the inverters swaps Q and QB.
+    # The polylines carry every knee, so the crossing is exact to the rounding of the files.
+
+    KNEES = (0.35, 0.55, 0.60, 0.70)
+    Q, QB = 31.2 / 71, 3.3 - 6 * 31.2 / 71
+
+    def crossing(self, drives_qb, drives_q, steps=1200):
+        force_q, force_qb = cell_files(self.folder, drives_qb, drives_q, self.KNEES, steps)
+        return snm.Butterfly(snm.read_sweep(force_q, 0), snm.read_sweep(force_qb, 1)).metastable()
+
+    def assertCrossing(self, found, q, qb):
+        self.assertAlmostEqual(found[0], q, delta=1e-6)
+        self.assertAlmostEqual(found[1], qb, delta=1e-6)
+
+    def test_either_order(self):
+        self.assertCrossing(self.crossing(inverter(0.35, 0.55), inverter(0.60, 0.70)), self.Q, self.QB)
+        self.assertCrossing(self.crossing(inverter(0.60, 0.70), inverter(0.35, 0.55)), self.QB, self.Q)
+
+    def test_coarse_sweep(self):
+        # With 0.2 V steps and fB = (0.35, 0.55), the first point across the diagonal past the crossing
+        # is the knee of fB at Q = 0.55 V. The gap bends there, so a crossing taken from the next pair
+        # of points instead lands far off.
+        self.assertCrossing(self.crossing(inverter(0.35, 0.55), inverter(0.60, 0.70), steps=6), self.Q, self.QB)
+        self.assertCrossing(self.crossing(inverter(0.60, 0.70), inverter(0.35, 0.55), steps=6), self.QB, self.Q)
+
+
 class Refused(Folder):
     # Every case must exit non-zero and print no snm_mv.
 
@@ -216,6 +246,21 @@ class Refused(Folder):
         write(force_q, [(None, q, VDD) for q in sweep()])
         self.assertRefused(force_q, force_qb, says="misses the cell")
 
+    def test_force_misses_cell_low(self):
+        # The same with QB held near 0 V. A check that adds the extremes or takes the wrong one fails at
+        # one level only, so both levels are tried.
+        force_q, force_qb = self.good_pair()
+        write(force_q, [(None, q, 0.002 * q / VDD) for q in sweep()])
+        self.assertRefused(force_q, force_qb, says="misses the cell")
+
+    def test_force_on_qb_misses_cell(self):
+        # Q held near either rail while QB is swept, as when xdut.qb names no net of the cell.
+        for level in (0.0, VDD):
+            with self.subTest(level=level):
+                force_q, force_qb = self.good_pair()
+                write(force_qb, [(qb / VDD, abs(level - 0.002 * qb / VDD), qb) for qb in sweep()])
+                self.assertRefused(force_q, force_qb, says="misses the cell")
+
     def test_monostable_low_gain(self):
         # Gain 0.5 everywhere, so the curves cross once in the middle.
         drive = inverter(-0.6, 1.8)
@@ -228,7 +273,7 @@ class Refused(Folder):
 
 
 class Simulated(unittest.TestCase):
-    # Sweeps written by tb/hold_snm.sp (the first line of each file says which run).
+    # Sweeps written by tb/bitcell/hold_snm.sp (the first line of each file says which run).
     # The two methods share the polyline, so they should agree far inside 3 %, which still catches
     # a lost factor of sqrt 2 or 2 between them.
 

@@ -1,6 +1,7 @@
 * regfile_bitcell write trip point, second figure by transient at tt and 27 C
-* Run from the project root after a sign-off: ngspice -b tb/write_trip_check.sp
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* Run from the project root after a sign-off, because the netlist path is taken from the working
+* directory: ngspice -b tb/bitcell/write_trip_check.sp
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/signoff/regfile/netlists/regfile_bitcell.spice
 .temp 27
 

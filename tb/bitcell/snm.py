@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Hold static noise margin of regfile_bitcell from the two butterfly sweeps of tb/hold_snm.sp."""
+"""Hold static noise margin of regfile_bitcell from the two butterfly sweeps of tb/bitcell/hold_snm.sp."""
 
 import argparse
 import bisect

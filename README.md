@@ -37,7 +37,7 @@ which holds every row of the specification not met yet and every part not built 
 
 | Cell | State |
 | --- | --- |
-| `regfile_bitcell` | 8T bitcell, 3.96 um x 2.845 um, clean in DRC, LVS and extraction; hold noise margin over 50 mismatch samples in the sign-off |
+| `regfile_bitcell` | 8T bitcell, clean in DRC, LVS and extraction; hold noise margin over 50 mismatch samples in the sign-off |
 | `regfile_bitcell_3x3` | the bitcell mirrored in both directions, so that every edge meets a mirrored neighbour; clean in DRC and LVS |
 | periphery, `regfile_8x8`, residue stage | not built yet, see `signoff/pending` |
 

@@ -3,8 +3,10 @@ Run and time budget
 
 Every mismatch sample is its own ngspice run, so the sign-off's time grows
 with the number of runs, and each run pays for loading the models first. The
-figures below were measured on this landing, one ngspice thread per run, on
-an 8-core Xeon at 2.0 GHz. Runs limited to two cores used ``taskset -c 0,1``.
+figures below were measured on the landing of the bitcell, one ngspice
+thread per run, on an 8-core Xeon at 2.0 GHz. The ``.ci/run`` row was measured
+again once ``cargo fmt --check`` and clippy joined CI. Runs limited to two
+cores used ``taskset -c 0,1``.
 
 Measured figures
 ----------------
@@ -30,10 +32,10 @@ Measured figures
        and the 3x3 array
      - 15.6 s (8 cores), 45.9 s (``-j 2``)
      - wall time of the whole run
-   * - ``.ci/run`` on a clean clone with an empty HOME
-     - 79 s (8 cores), 167 s (2 cores)
-     - ``bash .ci/run``; on 2 cores the release build takes 89 s and the
-       sign-off 56 s
+   * - ``.ci/run`` on a clean clone with an empty HOME, with format and
+       lint checks
+     - 75 s (8 cores), 155 s (2 cores)
+     - ``bash .ci/run``, wall time as it prints it
 
 The first estimate of about 10 s per model load, on which R4 of the design
 review was counted, comes close only for the ``.lib`` form. The sign-off

@@ -32,7 +32,7 @@ impl std::error::Error for ParamError {}
 pub trait Generator {
     fn name(&self) -> String;
 
-    /// Ports in subcircuit order. The schematic's ports and the layout's pins both come from here.
+    /// Ports in subcircuit order. The schematic takes them as they are, and the layout pins each of them.
     fn ports(&self) -> Vec<String>;
 
     /// Adds the cell's subcircuit, and those of the cells it instances, to `netlist`.

@@ -53,8 +53,9 @@ fn build() -> Vec<(PathBuf, Vec<u8>)> {
         gds.push((Path::new("gds").join(format!("{name}.gds")), bytes));
         spice.push((Path::new("spice").join(format!("{name}.spice")), netlist.to_spice(&name).into_bytes()));
     }
-    gds.extend(spice);
-    gds
+    let mut files = gds;
+    files.extend(spice);
+    files
 }
 
 fn write(out: &Path, files: Vec<(PathBuf, Vec<u8>)>) -> Result<(), String> {

@@ -21,14 +21,6 @@ impl Array {
         }
         Ok(Array { rows, columns, cell })
     }
-
-    pub fn rows(&self) -> usize {
-        self.rows
-    }
-
-    pub fn columns(&self) -> usize {
-        self.columns
-    }
 }
 
 /// Net of a bitcell port at a given row and column of the array.

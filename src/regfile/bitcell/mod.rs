@@ -65,10 +65,6 @@ impl Bitcell {
         }
         Ok(Bitcell { params })
     }
-
-    pub fn params(&self) -> &Params {
-        &self.params
-    }
 }
 
 impl Generator for Bitcell {

@@ -171,6 +171,19 @@ pub mod rules {
     pub const LVTN_WIDTH: Coord = 380;
 }
 
+/// Width and length of one device, in nm. Where a layout draws it as fingers, the width is their sum.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Size {
+    pub width: Coord,
+    pub length: Coord,
+}
+
+impl Size {
+    pub const fn new(width: Coord, length: Coord) -> Size {
+        Size { width, length }
+    }
+}
+
 /// Device models of the kit that the project draws.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
 pub enum MosKind {

@@ -7,11 +7,19 @@ use common::Scratch;
 
 const BINARY: &str = env!("CARGO_BIN_EXE_doorport-tiler");
 
-const EXPECTED: [&str; 4] = [
+const EXPECTED: [&str; 12] = [
     "gds/regfile_bitcell.gds",
     "gds/regfile_bitcell_3x3.gds",
+    "gds/regfile_clock_buffer.gds",
+    "gds/regfile_precharge.gds",
+    "gds/regfile_rwl_driver.gds",
+    "gds/regfile_sense.gds",
     "spice/regfile_bitcell.spice",
     "spice/regfile_bitcell_3x3.spice",
+    "spice/regfile_clock_buffer.spice",
+    "spice/regfile_precharge.spice",
+    "spice/regfile_rwl_driver.spice",
+    "spice/regfile_sense.spice",
 ];
 
 fn run(args: &[&str]) -> Output {

@@ -4,7 +4,6 @@ pub mod layout;
 mod schematic;
 
 use crate::generator::{Generator, ParamError};
-use crate::geometry::Coord;
 use crate::layout::{Library, Pin};
 use crate::netlist::Netlist;
 use crate::ports;
@@ -23,12 +22,7 @@ ports! {
     }
 }
 
-/// Width and length of one device, in nm.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub struct Size {
-    pub width: Coord,
-    pub length: Coord,
-}
+pub use crate::tech::Size;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Params {

@@ -1,0 +1,78 @@
+//! Clock buffer: two inverters from CLK, giving CKB after the first and CK after the second.
+
+mod layout;
+mod schematic;
+
+use crate::generator::{Generator, ParamError};
+use crate::layout::{Library, Pin};
+use crate::netlist::Netlist;
+use crate::ports;
+use crate::tech::{MosKind, Size};
+
+pub const NAME: &str = "regfile_clock_buffer";
+
+ports! {
+    pub enum Port {
+        Clk = "CLK",
+        Ck = "CK",
+        Ckb = "CKB",
+        Vdd = "VDD",
+        Vss = "VSS",
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Params {
+    pub first_n: Size,
+    pub first_p: Size,
+    pub second_n: Size,
+    pub second_p: Size,
+}
+
+impl Default for Params {
+    fn default() -> Self {
+        Params {
+            first_n: Size::new(840, 150),
+            first_p: Size::new(2000, 350),
+            second_n: Size::new(2520, 150),
+            second_p: Size::new(5000, 350),
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub struct ClockBuffer {
+    params: Params,
+}
+
+impl ClockBuffer {
+    pub fn new(params: Params) -> Result<ClockBuffer, ParamError> {
+        for (size, kind) in [
+            (params.first_n, MosKind::Nlvt),
+            (params.first_p, MosKind::Plvt),
+            (params.second_n, MosKind::Nlvt),
+            (params.second_p, MosKind::Plvt),
+        ] {
+            kind.check(size.width, size.length).map_err(|reason| ParamError::new(NAME, reason))?;
+        }
+        Ok(ClockBuffer { params })
+    }
+}
+
+impl Generator for ClockBuffer {
+    fn name(&self) -> String {
+        NAME.to_string()
+    }
+
+    fn ports(&self) -> Vec<String> {
+        Port::names()
+    }
+
+    fn schematic(&self, netlist: &mut Netlist) {
+        netlist.add(schematic::schematic(&self.params));
+    }
+
+    fn layout(&self, library: &mut Library) -> Vec<Pin> {
+        library.add(layout::draw(&self.params))
+    }
+}

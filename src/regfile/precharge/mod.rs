@@ -1,0 +1,66 @@
+//! Read bitline precharge, on while CK is low, and the keeper that SO holds on while RBL is high.
+
+mod layout;
+mod schematic;
+
+use crate::generator::{Generator, ParamError};
+use crate::layout::{Library, Pin};
+use crate::netlist::Netlist;
+use crate::ports;
+use crate::tech::{MosKind, Size};
+
+pub const NAME: &str = "regfile_precharge";
+
+ports! {
+    pub enum Port {
+        Rbl = "RBL",
+        Ck = "CK",
+        So = "SO",
+        Vdd = "VDD",
+        Vss = "VSS",
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Params {
+    pub precharge: Size,
+    pub keeper: Size,
+}
+
+impl Default for Params {
+    fn default() -> Self {
+        Params { precharge: Size::new(840, 350), keeper: Size::new(420, 1000) }
+    }
+}
+
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub struct Precharge {
+    params: Params,
+}
+
+impl Precharge {
+    pub fn new(params: Params) -> Result<Precharge, ParamError> {
+        for size in [params.precharge, params.keeper] {
+            MosKind::Plvt.check(size.width, size.length).map_err(|reason| ParamError::new(NAME, reason))?;
+        }
+        Ok(Precharge { params })
+    }
+}
+
+impl Generator for Precharge {
+    fn name(&self) -> String {
+        NAME.to_string()
+    }
+
+    fn ports(&self) -> Vec<String> {
+        Port::names()
+    }
+
+    fn schematic(&self, netlist: &mut Netlist) {
+        netlist.add(schematic::schematic(&self.params));
+    }
+
+    fn layout(&self, library: &mut Library) -> Vec<Pin> {
+        library.add(layout::draw(&self.params))
+    }
+}

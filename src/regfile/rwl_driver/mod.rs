@@ -1,0 +1,80 @@
+//! Read wordline gate and driver: RWL rises while both SEL and CK are high.
+
+mod layout;
+mod schematic;
+
+use crate::generator::{Generator, ParamError};
+use crate::layout::{Library, Pin};
+use crate::netlist::Netlist;
+use crate::ports;
+use crate::tech::{MosKind, Size};
+
+pub const NAME: &str = "regfile_rwl_driver";
+
+ports! {
+    pub enum Port {
+        Sel = "SEL",
+        Ck = "CK",
+        Rwl = "RWL",
+        Vdd = "VDD",
+        Vss = "VSS",
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Params {
+    /// each of the two series devices of the NAND
+    pub gate_n: Size,
+    /// each of the two parallel devices of the NAND
+    pub gate_p: Size,
+    pub driver_n: Size,
+    pub driver_p: Size,
+}
+
+impl Default for Params {
+    fn default() -> Self {
+        Params {
+            gate_n: Size::new(840, 150),
+            gate_p: Size::new(420, 350),
+            driver_n: Size::new(840, 150),
+            driver_p: Size::new(2000, 350),
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub struct RwlDriver {
+    params: Params,
+}
+
+impl RwlDriver {
+    pub fn new(params: Params) -> Result<RwlDriver, ParamError> {
+        for (size, kind) in [
+            (params.gate_n, MosKind::Nlvt),
+            (params.gate_p, MosKind::Plvt),
+            (params.driver_n, MosKind::Nlvt),
+            (params.driver_p, MosKind::Plvt),
+        ] {
+            kind.check(size.width, size.length).map_err(|reason| ParamError::new(NAME, reason))?;
+        }
+        Ok(RwlDriver { params })
+    }
+}
+
+impl Generator for RwlDriver {
+    fn name(&self) -> String {
+        NAME.to_string()
+    }
+
+    fn ports(&self) -> Vec<String> {
+        Port::names()
+    }
+
+    fn schematic(&self, netlist: &mut Netlist) {
+        netlist.add(schematic::schematic(&self.params));
+    }
+
+    fn layout(&self, library: &mut Library) -> Vec<Pin> {
+        library.add(layout::draw(&self.params))
+    }
+}

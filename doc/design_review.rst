@@ -60,8 +60,11 @@ Findings
      - The read bench also prints the bitline time (RWL at 50 % to the sense
        output at 50 %), and our own binding row in ``signoff/regfile.toml``
        holds it at ss and 85 C to the bitline allotment of the read budget.
-       The allotment is the first extracted figure plus 20 %, written down
-       with its run and then locked. The fault names that row. A second
+       The allotment is the first extracted figure plus 10 %, written down
+       with its run and then locked. A shrunk access device also unloads
+       the bitline, so it slows it less than a shrunk driver, and 20 %
+       would let that fault through. Each stack device has its own fault
+       entry naming that row. A second
        fault shrinks the read stack in the layout alone and must fail LVS.
        No fault entry is aimed at ``read_access``. Such an entry would stay
        open, a release run allows nothing open but a spec row out of reach,

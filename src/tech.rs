@@ -115,6 +115,9 @@ pub fn to_um(value: Coord) -> f64 {
 pub mod rules {
     use crate::geometry::Coord;
 
+    /// Manufacturing grid.
+    pub const GRID: Coord = 5;
+
     pub const DIFF_WIDTH: Coord = 150;
     pub const DIFF_SPACE: Coord = 270;
     pub const TAP_AREA_MIN: Coord = 70_110;

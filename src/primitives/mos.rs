@@ -97,7 +97,8 @@ impl Stack {
         cell.rect(Layer::Diff, diff);
         let across = self.contacts_across();
         let column = across * LICON + (across - 1) * LICON_SPACE;
-        let cy0 = y0 + (self.width - column) / 2;
+        // centred, then down onto the manufacturing grid for widths that are odd multiples of it
+        let cy0 = y0 + (self.width - column) / 2 / GRID * GRID;
         let mut gates = Vec::new();
         let mut contacts = Vec::new();
         for (step, x) in placed {
@@ -119,6 +120,37 @@ impl Stack {
         }
         StackLayout { diff, gates, contacts }
     }
+}
+
+/// Width of each of `count` equal fingers of a device of total `width`, if they are wide enough
+/// for the model, sit on the grid and leave the end contacts 60 nm of diffusion above and below
+/// (they have only 40 nm beside them).
+fn split(kind: MosKind, width: Coord, count: Coord) -> Option<Coord> {
+    let finger = width / count;
+    if finger * count != width || finger % GRID != 0 || kind.check(finger, kind.min_length()).is_err() {
+        return None;
+    }
+    let stack = Stack::new(kind, finger, &[Step::Contact, Step::Gate(kind.min_length()), Step::Contact]);
+    let across = stack.contacts_across();
+    let column = across * LICON + (across - 1) * LICON_SPACE;
+    (finger - column >= 2 * LICON_DIFF_ENCLOSURE_ONE).then_some(finger)
+}
+
+/// Fewest equal fingers no wider than `most` that `split` accepts, as (count, finger width).
+pub fn fingers(kind: MosKind, width: Coord, most: Coord) -> (Coord, Coord) {
+    let fewest = (width + most - 1) / most;
+    (fewest..=width / kind.min_width())
+        .find_map(|count| split(kind, width, count).map(|finger| (count, finger)))
+        .unwrap_or_else(|| panic!("{width} nm does not split into equal fingers of at most {most} nm"))
+}
+
+/// Contact, gate, contact, ... with `count` gates.
+pub fn finger_steps(count: Coord, length: Coord) -> Vec<Step> {
+    let mut steps = vec![Step::Contact];
+    for _ in 0..count {
+        steps.extend([Step::Gate(length), Step::Contact]);
+    }
+    steps
 }
 
 #[cfg(test)]
@@ -145,6 +177,32 @@ mod tests {
         assert_eq!(drawn.gates[1].x0 - drawn.gates[0].x1, POLY_SPACE);
         assert_eq!(stack.contacts_across(), 2);
         assert_eq!(cell.shapes.iter().filter(|s| s.layer == Layer::Licon).count(), 4);
+    }
+
+    #[test]
+    fn contacts_stay_on_the_grid_for_an_odd_width() {
+        let stack = Stack::new(MosKind::Nlvt, 555, &[Step::Contact, Step::Gate(150), Step::Contact]);
+        let drawn = stack.draw(&mut Cell::new("t"), 0, 0);
+        assert_eq!(drawn.contacts[0].y0, 190);
+        assert!(drawn.contacts[0].y0 >= LICON_DIFF_ENCLOSURE);
+    }
+
+    #[test]
+    fn fingers_are_the_fewest_that_fit() {
+        assert_eq!(fingers(MosKind::Plvt, 8000, 1000), (8, 1000));
+        assert_eq!(fingers(MosKind::Nlvt, 2520, 840), (3, 840));
+        assert_eq!(fingers(MosKind::Nlvt, 840, 840), (1, 840));
+        assert_eq!(fingers(MosKind::Nlvt, 1300, 840), (2, 650));
+        assert_eq!(
+            finger_steps(2, 150),
+            [Step::Contact, Step::Gate(150), Step::Contact, Step::Gate(150), Step::Contact]
+        );
+    }
+
+    #[test]
+    #[should_panic(expected = "does not split into equal fingers")]
+    fn widths_off_the_grid_are_refused() {
+        fingers(MosKind::Plvt, 1003, 1000);
     }
 
     #[test]

@@ -32,10 +32,10 @@ pub struct Params {
 impl Default for Params {
     fn default() -> Self {
         Params {
-            first_n: Size::new(840, 150),
-            first_p: Size::new(2000, 350),
+            first_n: Size::new(3360, 150),
+            first_p: Size::new(4000, 350),
             second_n: Size::new(2520, 150),
-            second_p: Size::new(5000, 350),
+            second_p: Size::new(8000, 350),
         }
     }
 }

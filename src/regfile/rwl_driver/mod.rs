@@ -34,10 +34,10 @@ pub struct Params {
 impl Default for Params {
     fn default() -> Self {
         Params {
-            gate_n: Size::new(840, 150),
-            gate_p: Size::new(420, 350),
+            gate_n: Size::new(2520, 150),
+            gate_p: Size::new(840, 350),
             driver_n: Size::new(840, 150),
-            driver_p: Size::new(2000, 350),
+            driver_p: Size::new(4000, 350),
         }
     }
 }

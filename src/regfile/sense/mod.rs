@@ -41,13 +41,13 @@ impl Default for Params {
     fn default() -> Self {
         Params {
             sense_n: Size::new(420, 150),
-            sense_p: Size::new(840, 350),
-            pass_n: Size::new(840, 150),
-            pass_p: Size::new(840, 350),
+            sense_p: Size::new(2000, 350),
+            pass_n: Size::new(1680, 150),
+            pass_p: Size::new(2000, 350),
             hold_n: Size::new(420, 150),
             hold_p: Size::new(420, 350),
-            out_n: Size::new(1260, 150),
-            out_p: Size::new(2000, 350),
+            out_n: Size::new(1680, 150),
+            out_p: Size::new(4000, 350),
         }
     }
 }

@@ -1,0 +1,149 @@
+use doorport_tiler::generator::Generator;
+use doorport_tiler::geometry::Rect;
+use doorport_tiler::layout::{Cell, Library, Pin};
+use doorport_tiler::regfile::bitcell::Bitcell;
+use doorport_tiler::regfile::clock_buffer::ClockBuffer;
+use doorport_tiler::regfile::precharge::Precharge;
+use doorport_tiler::regfile::rwl_driver::RwlDriver;
+use doorport_tiler::regfile::sense::Sense;
+use doorport_tiler::tech::Layer;
+
+const RAIL: i64 = 295;
+
+fn drawn(generator: &dyn Generator) -> (Cell, Vec<Pin>) {
+    let mut library = Library::new("periphery");
+    let pins = generator.layout(&mut library);
+    (library.cell(&generator.name()).unwrap().clone(), pins)
+}
+
+fn pin(pins: &[Pin], net: &str) -> Pin {
+    let found: Vec<&Pin> = pins.iter().filter(|p| p.net == net).collect();
+    assert_eq!(found.len(), 1, "{net} pins: {found:?}");
+    found[0].clone()
+}
+
+fn outline(cell: &Cell) -> Rect {
+    let outline = cell.outline.unwrap_or_else(|| panic!("{} has no outline", cell.name));
+    assert_eq!((outline.x0, outline.y0), (0, 0), "{}", cell.name);
+    outline
+}
+
+fn assert_rail(cell: &Cell, pins: &[Pin], net: &str, at_top: bool) {
+    let outline = outline(cell);
+    let rail = pin(pins, net);
+    assert_eq!(rail.layer, Layer::Met1, "{} {net}", cell.name);
+    assert_eq!((rail.rect.x0, rail.rect.x1), (0, outline.x1), "{} {net} {:?}", cell.name, rail.rect);
+    let expected = if at_top { (outline.y1 - RAIL, outline.y1) } else { (0, RAIL) };
+    assert_eq!((rail.rect.y0, rail.rect.y1), expected, "{} {net}", cell.name);
+}
+
+fn bitcell_pin(net: &str) -> Pin {
+    let (_, pins) = drawn(&Bitcell::default());
+    pin(&pins, net)
+}
+
+fn read_path() -> Vec<Box<dyn Generator>> {
+    vec![
+        Box::new(ClockBuffer::default()),
+        Box::new(RwlDriver::default()),
+        Box::new(Precharge::default()),
+        Box::new(Sense::default()),
+    ]
+}
+
+#[test]
+fn every_cell_stays_inside_its_outline() {
+    for generator in read_path() {
+        let name = generator.name();
+        let mut library = Library::new("periphery");
+        generator.layout(&mut library);
+        let cell = library.cell(&name).unwrap();
+        let outline = outline(cell);
+        let boundaries: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == Layer::Boundary).map(|s| s.rect).collect();
+        assert_eq!(boundaries, [outline], "{name}");
+        for shape in library.flatten(&name) {
+            assert!(outline.contains(&shape.rect), "{name}: {shape:?} is outside {outline:?}");
+        }
+    }
+}
+
+#[test]
+fn row_cells_take_the_row_pitch_and_its_rails() {
+    let row = bitcell_pin("VDD").rect.y1;
+    for generator in [Box::new(ClockBuffer::default()) as Box<dyn Generator>, Box::new(RwlDriver::default())] {
+        let (cell, pins) = drawn(generator.as_ref());
+        assert_eq!(outline(&cell).y1, row, "{}", cell.name);
+        assert_rail(&cell, &pins, "VSS", false);
+        assert_rail(&cell, &pins, "VDD", true);
+    }
+}
+
+#[test]
+fn rwl_meets_the_bitcell_track_at_the_right_edge() {
+    let (cell, pins) = drawn(&RwlDriver::default());
+    let track = bitcell_pin("RWL").rect;
+    let rwl = pin(&pins, "RWL");
+    assert_eq!(rwl.layer, Layer::Met1);
+    assert_eq!((rwl.rect.y0, rwl.rect.y1), (track.y0, track.y1));
+    assert_eq!(rwl.rect.x1, outline(&cell).x1);
+
+    // CK runs through a column of drivers by abutment
+    let ck = pin(&pins, "CK");
+    assert_eq!(ck.layer, Layer::Met2);
+    assert_eq!((ck.rect.y0, ck.rect.y1), (0, outline(&cell).y1));
+}
+
+#[test]
+fn column_cells_take_the_column_pitch() {
+    let column = bitcell_pin("VDD").rect.x1;
+    for generator in [Box::new(Precharge::default()) as Box<dyn Generator>, Box::new(Sense::default())] {
+        let (cell, _) = drawn(generator.as_ref());
+        assert_eq!(outline(&cell).x1, column, "{}", cell.name);
+    }
+}
+
+#[test]
+fn column_cells_stack_under_the_array() {
+    let rbl = bitcell_pin("RBL").rect;
+    let (precharge, precharge_pins) = drawn(&Precharge::default());
+    let (sense, sense_pins) = drawn(&Sense::default());
+    let precharge_top = outline(&precharge).y1;
+    let sense_top = outline(&sense).y1;
+
+    // VSS meets the array's bottom rail, VDD is shared between the two cells
+    assert_rail(&precharge, &precharge_pins, "VSS", true);
+    assert_rail(&precharge, &precharge_pins, "VDD", false);
+    assert_rail(&sense, &sense_pins, "VDD", true);
+    assert_rail(&sense, &sense_pins, "VSS", false);
+
+    // RBL straight down from the array into the sense inverter
+    let upper = pin(&precharge_pins, "RBL");
+    let lower = pin(&sense_pins, "RBL");
+    for line in [&upper, &lower] {
+        assert_eq!(line.layer, Layer::Met2);
+        assert_eq!((line.rect.x0, line.rect.x1), (rbl.x0, rbl.x1));
+    }
+    assert_eq!((upper.rect.y0, upper.rect.y1), (0, precharge_top));
+    assert_eq!(lower.rect.y1, sense_top);
+
+    // SO up from the sense cell to the keeper
+    let upper = pin(&precharge_pins, "SO");
+    let lower = pin(&sense_pins, "SO");
+    assert_eq!((upper.rect.x0, upper.rect.x1), (lower.rect.x0, lower.rect.x1));
+    assert_eq!(upper.rect.y0, 0);
+    assert_eq!(lower.rect.y1, sense_top);
+
+    // clocks along the row of columns
+    for (cell, pins, net) in
+        [(&precharge, &precharge_pins, "CK"), (&sense, &sense_pins, "CK"), (&sense, &sense_pins, "CKB")]
+    {
+        let line = pin(pins, net);
+        assert_eq!(line.layer, Layer::Met1);
+        assert_eq!((line.rect.x0, line.rect.x1), (0, outline(cell).x1), "{} {net}", cell.name);
+    }
+
+    // RDATA leaves at the bottom edge
+    let rdata = pin(&sense_pins, "RDATA");
+    assert_eq!(rdata.layer, Layer::Met2);
+    assert_eq!(rdata.rect.y0, 0);
+}

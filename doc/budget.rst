@@ -64,9 +64,19 @@ Runs per sign-off
    * - read (``read_access`` and the bitline row)
      - not built
      - 5
+   * - read path of the leaf cells (``read_path_access``)
+     - 1
+     - 1, until the block's read bench replaces it
+   * - keeper (``keeper_against_stack``, ``keeper_hold``)
+     - 2
+     - 2
    * - leakage
      - not built
      - 1
+
+The benches ``fo4`` and ``min_high`` carry no row, so the sign-off does not
+run them. They are run with ``signoff sim`` for the figures in Read path,
+and ``min_high`` takes 10 transients of the read path.
 
 A pattern transient is budgeted at 2 minutes of one core. With 16 pattern
 runs, 5 read runs and the faults' copies, the sign-off of the 8x8 block is

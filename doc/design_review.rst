@@ -17,9 +17,12 @@ Results of regfile_bitcell. The extracted netlist is run by
 ``tb/bitcell/hold_snm.sp`` over fixed-seed mismatch samples for ``hold_snm``,
 and ``tb/bitcell/snm.py`` takes the margin by the rotated-axes method with a
 square search as a second method.
-The periphery, the tiler, the 8x8 block, the read, pattern and leakage
-benches, the Liberty, the Verilog, the faults and the residue stage are not
-built yet, and they are held on the pending list.
+The leaf cells of the read path (clock buffer, RWL driver, precharge and
+sense) are built and clean in DRC, LVS and extraction, and their read path is
+measured in an 8x8 read bench with estimated wire (Read path). The write and
+address cells, the tiler, the 8x8 block, the pattern and leakage benches,
+the Liberty, the Verilog, the faults and the residue stage are not built
+yet, and they are held on the pending list.
 
 Findings
 --------
@@ -70,7 +73,9 @@ Findings
        open, a release run allows nothing open but a spec row out of reach,
        and we will not slow the design to make that row catch the fault.
      - ``faults:read_stack_min_width`` against the bitline-time row, and the
-       layout-only read-stack fault against LVS. Not built yet.
+       layout-only read-stack fault against LVS. Not built yet. The read
+       path bench prints the bitline time on the leaf cells (Read path),
+       but the allotment waits for the extracted block.
    * - R3
      - The first read budget of 1.1 ns counted too few stages. With FO4 at
        0.25 ns (ss, 85 C, PMOS at L = 0.35 um), the flop, predecoder, gate,
@@ -85,8 +90,10 @@ Findings
        are measured before the periphery is drawn, and the budget is redone
        from those figures.
      - Read bench on the extracted 8x8 block for ``read_access`` at
-       ``ss_hot``, and an FO4 run at ss and 85 C recorded in the datasheet.
-       Not built yet.
+       ``ss_hot``. Not built yet. FO4 at ss and 85 C and the read path of
+       the extracted leaf cells, with the budget redone from them, are in
+       Read path. Our own row ``read_path_access`` holds that path to
+       4 ns at ``ss_hot`` on every sign-off.
    * - R4
      - Every ngspice run loads the kit's models first, and every mismatch
        sample is its own run. The first limits asked for 269 runs, which at
@@ -153,6 +160,8 @@ Findings
      - Idle-off PMOS outside the read path use L = 1 um, which leaks about
        twelve times less. The read-path drivers keep the length of R3 for
        speed, and the miss of the stretch row is recorded with its figure.
+       Every PMOS of the read-path leaf cells is on the read path, so none
+       of them takes L = 1 um except the keeper, which is long to be weak.
      - Leakage bench on the extracted 8x8 block for ``leakage_per_bit`` at
        ``tt``, printed on every sign-off. Not built yet. The idle leakage of
        the extracted bitcell alone is given per corner in the Results of

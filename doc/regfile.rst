@@ -4,9 +4,9 @@ Register file
 The register file holds 4 to 16 words of 8 bits, with one write port and one
 read port, between the cyclic ADC and the cyclic DAC of the arithmetic cell.
 Words are rows of ``regfile_bitcell`` and bits are columns, with no column
-multiplexer. So far only the bitcell and a 3x3 array are drawn (see
-regfile_bitcell), and this page holds the rules that the periphery must be
-built to.
+multiplexer. So far the bitcell, a 3x3 array and the leaf cells of the read
+path are drawn (see regfile_bitcell and Read path), and this page holds the
+rules that the rest of the periphery must be built to.
 
 Ports
 -----
@@ -63,7 +63,9 @@ latches take the clock from two taps of the clock buffer.
   flop on the same CLK does, is not taken in the same cycle (Design review,
   C1, row ``late_address_capture``).
 * The datasheet and the Liberty give a minimum CLK low time and setup times
-  for WE, WADDR and RADDR as well as the minimum CLK high time. They are set
+  for WE, WADDR and RADDR as well as the minimum CLK high time. The high time
+  that the read needs on the extracted leaf cells is given in Read path,
+  Minimum CLK high time. They are set
   so that no wordline of an unselected word pulses at the rising edge and the
   read bitlines are fully precharged. The pattern bench runs at those limits
   and with inputs that move at the published hold time (Design review, C2,

@@ -33,8 +33,8 @@ impl Default for Params {
     fn default() -> Self {
         Params {
             first_n: Size::new(3360, 150),
-            first_p: Size::new(4000, 350),
-            second_n: Size::new(2520, 150),
+            first_p: Size::new(8000, 350),
+            second_n: Size::new(3360, 150),
             second_p: Size::new(8000, 350),
         }
     }

@@ -29,7 +29,7 @@ pub struct Params {
 
 impl Default for Params {
     fn default() -> Self {
-        Params { precharge: Size::new(840, 350), keeper: Size::new(420, 1000) }
+        Params { precharge: Size::new(1260, 350), keeper: Size::new(420, 1000) }
     }
 }
 

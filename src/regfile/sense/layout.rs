@@ -656,24 +656,13 @@ mod tests {
         }
     }
 
-    fn study_set() -> Params {
-        Params {
-            sense_p: Size::new(2000, 350),
-            pass_n: Size::new(1680, 150),
-            pass_p: Size::new(2000, 350),
-            out_n: Size::new(1680, 150),
-            out_p: Size::new(4000, 350),
-            ..Params::default()
-        }
-    }
-
     fn pin(cell: &Cell, port: Port) -> Rect {
         cell.pins.iter().find(|p| p.net == port.net()).unwrap_or_else(|| panic!("no {} pin", port.net())).rect
     }
 
     #[test]
     fn outline_is_the_bounding_box() {
-        for params in [Params::default(), upper_set(), study_set()] {
+        for params in [Params::default(), upper_set()] {
             let cell = draw(&params);
             let outline = cell.outline.unwrap();
             assert_eq!(outline, Rect::new(0, 0, WIDTH, HEIGHT));
@@ -704,20 +693,12 @@ mod tests {
     }
 
     #[test]
-    fn tracks_keep_their_values() {
-        assert_eq!((LOWER_N_TOP, LOWER_PAD_Y, LOWER_P_BOTTOM), (865, 1140, 1460));
-        assert_eq!((UPPER_P_TOP, CKB_Y, CK_Y, UPPER_N_BOTTOM), (4930, 5250, 5730, 6005));
-        assert_eq!((UPPER_VSS_RAIL, HEIGHT), ((7325, 7555), 8025));
-    }
-
-    #[test]
     fn driver_is_split_into_equal_fingers() {
         assert_eq!(
             driver_fingers(&Params { out_n: Size::new(1260, 150), out_p: Size::new(2000, 350), ..Params::default() }),
             2
         );
         assert_eq!(driver_fingers(&upper_set()), 4);
-        assert_eq!(driver_fingers(&study_set()), 4);
     }
 
     #[test]

@@ -1,0 +1,392 @@
+Read path
+=========
+
+A read starts at the rising edge of CLK. The clock buffer turns CLK into CKB
+and CK, and CK opens the NAND of every RWL driver, so RWL of the row whose
+select is high rises. If the selected cell holds a 1, its read stack pulls
+RBL down from the precharge level, and the sense inverter, skewed by a wide
+PMOS so that it trips early, drives SO high. A clocked inverter passes SO
+into a latch that is transparent while CK is high, and an inverter drives
+RDATA into 20 fF. If the cell holds a 0, RBL stays high and only the latch
+and the driver move. When CLK falls, RWL falls, the latch closes and holds
+RDATA through the low phase, and the precharge device pulls RBL back to VDD.
+A keeper gated by SO holds an undischarged RBL against leakage.
+
+Every PMOS of these cells is on the read path and uses L = 0.35 um, except
+the keeper at L = 1 um. None of them is an idle-off device outside the read
+path, so the L = 1 um rule of the design review (R8) does not apply here.
+
+Cells
+-----
+
+Each cell is clean in DRC, LVS and extraction on its own, with its own taps,
+in ``signoff run signoff/regfile.toml``. The row cells take the bitcell's
+row pitch and the column cells its column pitch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Ports
+     - Placed
+   * - ``regfile_clock_buffer``
+     - 12.265 x 2.845
+     - CLK, CK, CKB (met2), VDD, VSS
+     - once per block
+   * - ``regfile_rwl_driver``
+     - 8.890 x 2.845
+     - SEL (met2), CK (met2, full height), RWL (met1 on the bitcell's RWL
+       track at the right edge), VDD, VSS
+     - left of each row, mirrored like the rows
+   * - ``regfile_precharge``
+     - 3.960 x 2.365
+     - RBL and SO (met2, full height), CK (met1, full width), VSS at the top
+       edge against the array, VDD at the bottom
+     - under each column, mirrored like the columns
+   * - ``regfile_sense``
+     - 3.960 x 8.025
+     - RBL and SO (met2, from the top edge), CK and CKB (met1, full width),
+       RDATA (met2, at the bottom edge), VDD at the top, VSS at the bottom
+     - under each precharge cell
+
+``tests/periphery.rs`` holds the pins to these places. A stack of the
+bitcell, the precharge cell and the sense cell, two columns wide with the
+second mirrored, and the RWL driver between two bitcells and its mirrored
+neighbours, were each put together by a KLayout script outside the
+repository and were clean in the DRC of the sign-off. Those scripts are not
+kept, and the tiler will place the cells for real.
+
+Widths are totals, drawn as the equal fingers given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - W/L (um)
+     - Fingers
+   * - ``regfile_clock_buffer``
+     - first_n, first_p (CLK to CKB)
+     - 3.36/0.15, 8.0/0.35
+     - 4 x 0.84, 8 x 1.0
+   * -
+     - second_n, second_p (CKB to CK)
+     - 3.36/0.15, 8.0/0.35
+     - 4 x 0.84, 8 x 1.0
+   * - ``regfile_rwl_driver``
+     - gate_n (each of two in series), gate_p (each of two in parallel)
+     - 2.52/0.15, 0.84/0.35
+     - 3 x 0.84, 1 x 0.84
+   * -
+     - driver_n, driver_p
+     - 0.84/0.15, 4.0/0.35
+     - 1 x 0.84, 4 x 1.0
+   * - ``regfile_precharge``
+     - precharge, keeper
+     - 1.26/0.35, 0.42/1.0
+     - 1 x 1.26, 1 x 0.42
+   * - ``regfile_sense``
+     - sense_n, sense_p
+     - 0.42/0.15, 2.0/0.35
+     - 1 x 0.42, 1 x 2.0
+   * -
+     - pass_n, pass_p (each device of the clocked inverter)
+     - 1.68/0.15, 2.0/0.35
+     - 1 x 1.68, 1 x 2.0
+   * -
+     - hold_n, hold_p (each device of both feedback inverters)
+     - 0.42/0.15, 0.42/0.35
+     - 1 x 0.42, 1 x 0.42
+   * -
+     - out_n, out_p
+     - 1.68/0.15, 4.0/0.35
+     - 4 x 0.42, 4 x 1.0
+
+The stages were sized by logical effort from the FO4 figure below and then
+on the schematic read bench. Both stages of the clock buffer are at the
+limits of a row cell, because CK carries about 130 fF and CKB about 105 fF.
+The NAND has wide series NMOS so that its falling edge, which raises RWL, is
+fast. The trials below were runs of the schematic read bench at ss and
+85 C with one Default size changed at a time, and they are not kept.
+Widening the first stage's PMOS from 4 to 8 um and the second stage's NMOS
+from 2.52 to 3.36 um cost 10 ps of access and brought CK down 390 ps earlier
+after CLK falls. Widening the precharge device from 0.84 to 1.26 um cost
+20 ps more and brought RBL back to 90 % of VDD 220 ps earlier. Both shorten
+the low phase that the read needs. A wider clocked-inverter PMOS (3 um) made
+the read 60 ps slower, because it loads SO and CKB.
+
+Testbenches
+-----------
+
+The benches are in ``tb/readpath`` and are listed in
+``signoff/regfile.toml``. Every figure below names the command that made
+it, run from the project's root after ``make views``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - What it does
+   * - ``fo4.sp``
+     - An inverter of 0.42/0.15 N and 0.84/0.35 P driving four copies of
+       itself, its input shaped by two such stages and its load followed by
+       one more. The clock buffer is there only as the step source, because
+       a bench must hold a cell of the library
+   * - ``read_path.sp``
+     - One clock buffer, 8 RWL drivers, the 8x8 array, 8 precharge and 8
+       sense cells, with the loads below. Row 0 holds 0x55, row 1 0xAA and
+       rows 2 to 7 0xFF. Rows 1, 0, 1, 0 are read in four cycles of 4 ns
+       high and 3 ns low, and each select moves in the middle of the low
+       phase. Cycle 0 only sets RDATA, so every bit is read as 1 after 0 and
+       as 0 after 1
+   * - ``readpath.py``
+     - Reads the waveforms and prints the figures of the read, worst over the
+       8 bits and cycles 1 to 3. It fails on a missing file or column, a
+       garbled row, a crossing that never happens, a cycle with other than
+       one RWL, an RBL not back at 90 % of VDD before the next read, and a
+       bit not read both ways
+   * - ``keeper.sp``
+     - Two columns of 16 cells with CK held high. In one, word 0 holds 1
+       with RWL high and RBL is swept down from VDD, which gives the sense
+       trip point and the stack and keeper currents there. In the other,
+       word 0 holds 0 with RWL high and words 1 to 15 hold 1 with RWL low,
+       and the operating point gives the level that the keeper holds
+   * - ``minimum_high.py``
+     - Runs ``read_path.sp`` with other high times and bisects for the
+       shortest one after which every RDATA bit, in cycles 1 to 3, reaches
+       and keeps the right level in the following low phase. It checks 4 ns
+       and 0.3 ns first and then takes 8 steps, 14.5 ps apart at the end
+   * - ``load_caps.sp``
+     - A standalone deck (``cd tb/readpath && ngspice -b load_caps.sp``) for
+       the gate capacitance per um and the drain junction of the read
+       access device at ss and 85 C
+
+``read_path.sp`` takes the parameter ``cells_drawn``, and a run that does
+not set it stops with an error. On schematics it must be 0, and the deck
+then adds the RWL and RBL capacitance of the tiles and the drain junctions,
+which schematic devices do not have. On extracted cells it must be 1, and
+those capacitors are left out because the extraction already holds them.
+
+Loads
+-----
+
+The CK load of the cells not drawn yet and the wire between cells are
+capacitors in the deck in both cases. Gate capacitance at ss and 85 C is
+1.01 fF per um for nfet_01v8_lvt at L = 0.15 and 1.68 fF per um for
+pfet_01v8_lvt at L = 0.35, and the read access drain with its extracted
+area and perimeter adds 0.30 fF (``load_caps.sp``). Wire is taken at
+0.23 fF per um, the RWL of the extracted tile, which carries 0.92 fF on RWL
+and 0.55 fF on RBL (``signoff extract signoff/regfile.toml
+regfile_bitcell``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Capacitor
+     - Origin
+   * - CK
+     - 42 fF
+     - 8 write wordline NANDs with 0.84 um N and 0.42 um P on CK (12.5 fF),
+       7 address latches (8 fF), their late-tap inverter (4 fF) and 8 data
+       flops as two minimum latches each (18 fF)
+   * - CKB
+     - 42 fF
+     - The same latches (13 fF) and flops (29 fF)
+   * - CK
+     - 22 fF
+     - 96 um of wire: 8 rows of 2.845 um, 8 columns of 3.96 um twice (the
+       sense row and the flop row) and 10 um to the address latches
+   * - CKB
+     - 17 fF
+     - 73 um of wire: 8 columns twice and 10 um to the address latches
+   * - Each RWL, schematics only
+     - 7.4 fF
+     - 8 tiles of 0.92 fF
+   * - Each RBL, schematics only
+     - 7.2 fF
+     - 8 tiles of 0.55 fF, 8 read access drains of 0.30 fF and about 0.4 fF
+       for the precharge and keeper drains
+   * - Each RDATA
+     - 20 fF
+     - The pin load of the specification
+
+Read budget at ss and 85 C
+--------------------------
+
+The FO4 delay of the lvt inverter is 248.8 ps at ss and 85 C (233.1 ps
+falling, 264.6 ps rising) from ``signoff sim signoff/regfile.toml fo4
+--schematic --corner ss_hot -j 1``, and 189.2 ps at tt and 27 C with
+``--corner tt``. The 0.25 ns of the first estimate holds.
+
+The schematic column comes from ``signoff sim signoff/regfile.toml
+read_path --schematic --corner ss_hot --at cells_drawn=0 -j 1``, and the
+extracted column from the same command without ``--schematic`` and with
+``cells_drawn=1``. The row ``read_path_access`` of the sign-off holds the
+extracted figure to 4 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Gate delays
+     - Schematic
+     - Extracted
+     - Figure of the run
+   * - Clock buffer (CLK to CK)
+     - 2
+     - 452.5 ps
+     - 629.1 ps
+     - ``clk_ck_ps``
+   * - NAND and RWL driver (CK to RWL)
+     - 2
+     - 219.2 ps
+     - 338.7 ps
+     - ``ck_rwl_ps``
+   * - Read stack and sense inverter (RWL to SO), the bitline time
+     - 1 and the bitline
+     - 352.4 ps
+     - 436.4 ps
+     - ``rwl_so_ps``, ``bitline_ps``
+   * - Clocked inverter into the latch (SO to LATCH)
+     - 1
+     - 119.9 ps
+     - 157.7 ps
+     - ``so_latch_ps``
+   * - RDATA driver into 20 fF (LATCH to RDATA)
+     - 1
+     - 124.9 ps
+     - 150.1 ps
+     - ``latch_rdata_rise_ps``
+   * - Read access of a 1 (CLK to RDATA)
+     - 7 and the bitline
+     - 1.269 ns
+     - 1.711 ns
+     - ``access_ns``
+   * - Read access of a 0
+     - 
+     - 0.684 ns
+     - 0.904 ns
+     - ``access_fall_ns``
+
+Each stage is the worst over bits and cycles, and every column is alike, so
+the stages add up to the access. The architecture counted 9 gate delays and
+2.4 ns. The drawn path has 7 gates and the bitline, and on extracted cells
+it takes 1.71 ns, 2.29 ns inside the limit. The clock buffer and the bitline
+take 1.07 ns of it. A read of a 0 only moves the latch, which CKB opens
+before CK rises, and RDATA falls 310.0 ps after LATCH.
+
+The slowest edges on the path are CK rising (689.9 ps from 10 % to 90 %,
+extracted) and LATCH rising for a read of a 0 (692.3 ps), through two PMOS
+in series. After CLK falls, RWL reaches 50 % in 1.47 ns and every discharged
+RBL is back at 90 % of VDD in 1.73 ns (``rwl_fall_ps``, ``precharge_ps``).
+The second figure is a floor for the minimum CLK low time, which the pattern
+bench is to set.
+
+The same extracted run at the other corners gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read access
+     - Bitline time
+   * - ss, 85 C
+     - 1.711 ns
+     - 436.4 ps
+   * - fs, 27 C
+     - 1.412 ns
+     - 364.2 ps
+   * - sf, 27 C
+     - 1.339 ns
+     - 314.5 ps
+   * - tt, 27 C
+     - 1.316 ns
+     - 325.9 ps
+   * - ff, -40 C
+     - 1.000 ns
+     - 239.5 ps
+
+The bitline time will carry its own row once the 8x8 block is extracted, at
+that figure plus 10 % (Design review, R2). The figures here are on separate
+leaf cells with estimated wire between them, so they are not that figure.
+
+Keeper
+------
+
+The keeper must lose clearly to the read stack and still hold RBL when the
+clock stops high. Both figures come from ``keeper.sp`` on extracted cells,
+with 16 cells on each bitline as in the 16-word block, and each has its own
+row in the sign-off.
+
+At ss and 85 C (``signoff sim signoff/regfile.toml keeper --corner ss_hot
+-j 1``) the sense inverter trips at 0.752 V on RBL. There the read stack
+sinks 64.5 uA and the keeper, with its gate held at 0 V, sources 5.05 uA, a
+ratio of 12.8 against at least 5 in ``keeper_against_stack``. With its gate
+on SO, which is also at the trip point, it sources 0.09 uA. A read stack at
+minimum width, 26 uA in the architecture's first estimate, would still win
+by about 5 to 1.
+
+At ff and 85 C (``signoff sim signoff/regfile.toml keeper --corner ff_cold
+--at temp=85 -j 1``), with the selected cell holding 0 and 15 cells holding 1
+with RWL low, RBL settles at 1.1999 V against a trip point of 0.731 V, a
+margin of 469 mV against at least 200 mV in ``keeper_hold``. The bitline then
+leaks 2.19 nA, against 8.38 uA that the keeper can give.
+
+In the same kind of schematic trial, a keeper of L = 2 um slowed the bitline
+by 27 ps at ss and 85 C, because its gate loads SO more than its current
+slows RBL, and one of L = 0.5 um gained 7 ps at twice the current. We kept
+L = 1 um.
+
+Minimum CLK high time
+---------------------
+
+The read needs CLK high for at least 1.023 ns at ss and 85 C on the
+extracted cells, with a resolution of 14.5 ps, from ``signoff sim
+signoff/regfile.toml min_high --corner ss_hot --at cells_drawn=1 -j 1``
+(10 transients). On the schematics it is 0.734 ns (``--schematic --at
+cells_drawn=0``). High times are measured between the 50 % points of CLK,
+with a 3 ns low phase. The datasheet of the block takes this figure again on
+the extracted 8x8 block and publishes it with margin, because it rests on
+the fall of CK, which the real clock load will move.
+
+A bit holds if RDATA reaches the band within 10 % of VDD of its rail before
+CLK rises again and stays there. RDATA may still be moving when CLK falls,
+because the latch closes on CK, which falls two inverters after CLK. The limit is
+therefore shorter than the read access, and RDATA is valid only from the
+read access time, as the datasheet states. The search assumes that a read
+that holds at one high time holds at every longer one, and the 10 runs
+agree with that.
+
+Hand check
+----------
+
+The RDATA driver is 4 times the FO4 inverter in N (1.68 um) and 4.76 times in
+P (4.0 um). The FO4 inverter's input is 1.83 fF, so 20 fF is an electrical
+effort of 2.73 for the falling edge and 2.29 for the rising one. Taking the
+parasitic delay of an inverter as one unit, FO4 is 5 units, so one unit is
+46.6 ps falling and 52.9 ps rising at ss and 85 C. The hand delays are then
+46.6 x 3.73 = 174 ps falling and 52.9 x 3.29 = 174 ps rising. The schematic
+read bench gives 214.8 ps and 124.9 ps from LATCH to RDATA, whose average,
+170 ps, is within 3 % of the hand figure. The two edges differ because of
+their inputs. LATCH falls through the wide clocked-inverter NMOS in 124.6 ps
+(10 % to 90 %) and rises through two series PMOS in 526.6 ps, much slower
+than the edges of an FO4 chain.
+
+Open points
+-----------
+
+* The CK load of the cells not built yet and the wire between cells are
+  estimates, so the read access, the bitline time and the minimum high time
+  must be taken again on the extracted block.
+* Each inverter of the clock buffer and the RWL driver takes its gate from
+  one poly contact at the end of a bar over all fingers. The extraction of
+  the sign-off counts capacitance only, so the poly resistance of the
+  8-finger bars is not in these figures.
+* CK rises slowly, with the clock buffer at the limits of a row cell. A
+  lighter clock tree (for example, a local buffer for the data flops) would
+  speed up the whole path.
+* RWL falls 1.47 ns after CLK on extracted cells at ss and 85 C. The address
+  latches must not open before that, which the pattern bench is to check
+  with the real latches.

@@ -39,8 +39,12 @@ which holds every row of the specification not met yet and every part not built 
 | --- | --- |
 | `regfile_bitcell` | 8T bitcell, clean in DRC, LVS and extraction; hold noise margin over 50 mismatch samples in the sign-off |
 | `regfile_bitcell_3x3` | the bitcell mirrored in both directions, so that every edge meets a mirrored neighbour; clean in DRC and LVS |
-| periphery, `regfile_8x8`, residue stage | not built yet, see `signoff/pending` |
+| `regfile_clock_buffer` | CLK to CKB and CK for the read path; clean in DRC, LVS and extraction |
+| `regfile_rwl_driver` | NAND of SEL and CK and the RWL driver, at the row pitch; clean in DRC, LVS and extraction |
+| `regfile_precharge` | RBL precharge and keeper, at the column pitch; clean in DRC, LVS and extraction |
+| `regfile_sense` | sense inverter, output latch and RDATA driver, at the column pitch; clean in DRC, LVS and extraction |
+| write path and address cells, `regfile_8x8`, residue stage | not built yet, see `signoff/pending` |
 
 Design notes are in `doc/`: the bitcell (`doc/bitcell.rst`), the register file's operation and clocking rules
-(`doc/regfile.rst`), the residue stage's rules (`doc/residue.rst`), the run and time budget (`doc/budget.rst`)
+(`doc/regfile.rst`), the read path and its budget (`doc/read_path.rst`), the residue stage's rules (`doc/residue.rst`), the run and time budget (`doc/budget.rst`)
 and the design review table (`doc/design_review.rst`).

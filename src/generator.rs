@@ -5,7 +5,7 @@ use std::fmt;
 
 use crate::layout::{Cell, Library, Pin};
 use crate::netlist::{Netlist, Subckt};
-use crate::tech::Layer;
+use crate::tech::{Layer, MosKind, Size};
 
 /// Sizes that a cell's floorplan was not drawn for.
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -27,6 +27,14 @@ impl fmt::Display for ParamError {
 }
 
 impl std::error::Error for ParamError {}
+
+/// Refuses the first device that is narrower or shorter than its model allows.
+pub fn check_sizes(cell: &str, devices: &[(MosKind, Size)]) -> Result<(), ParamError> {
+    for &(kind, size) in devices {
+        kind.check(size.width, size.length).map_err(|reason| ParamError::new(cell, reason))?;
+    }
+    Ok(())
+}
 
 /// A cell with a schematic and a layout built from the same checked parameters.
 pub trait Generator {
@@ -190,6 +198,15 @@ mod tests {
         let pins = vec![cell.pins[1].clone(), cell.pins[0].clone()];
         let found = port_mismatches(&ports(), &Subckt::new("t", &["A", "VSS"]), &cell, &pins);
         assert_eq!(found, ["the pins handed back are not the cell's pins"]);
+    }
+
+    #[test]
+    fn sizes_under_the_model_are_refused() {
+        let good = (MosKind::Plvt, Size::new(420, 350));
+        assert_eq!(check_sizes("t", &[good, (MosKind::Nlvt, Size::new(420, 150))]), Ok(()));
+        let error = check_sizes("t", &[good, (MosKind::Plvt, Size::new(420, 150))]).unwrap_err();
+        assert_eq!(error.cell, "t");
+        assert!(error.reason.contains("pfet_01v8_lvt is 150 nm long"), "{error}");
     }
 
     #[test]

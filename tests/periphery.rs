@@ -147,3 +147,26 @@ fn column_cells_stack_under_the_array() {
     assert_eq!(rdata.layer, Layer::Met2);
     assert_eq!(rdata.rect.y0, 0);
 }
+
+#[test]
+fn constructors_refuse_devices_under_the_model() {
+    use doorport_tiler::regfile::{clock_buffer, precharge, rwl_driver, sense};
+    use doorport_tiler::tech::Size;
+
+    let short = Size::new(420, 150);
+    assert!(ClockBuffer::new(clock_buffer::Params::default()).is_ok());
+    assert!(RwlDriver::new(rwl_driver::Params::default()).is_ok());
+    assert!(Precharge::new(precharge::Params::default()).is_ok());
+    assert!(Sense::new(sense::Params::default()).is_ok());
+
+    let refused = [
+        ClockBuffer::new(clock_buffer::Params { second_p: short, ..Default::default() }).map(|_| ()),
+        RwlDriver::new(rwl_driver::Params { gate_p: short, ..Default::default() }).map(|_| ()),
+        Precharge::new(precharge::Params { keeper: short, ..Default::default() }).map(|_| ()),
+        Sense::new(sense::Params { hold_p: short, ..Default::default() }).map(|_| ()),
+    ];
+    for result in refused {
+        let error = result.unwrap_err();
+        assert!(error.reason.contains("pfet_01v8_lvt is 150 nm long"), "{error}");
+    }
+}

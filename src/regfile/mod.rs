@@ -4,6 +4,7 @@ pub mod array;
 pub mod bitcell;
 pub mod clock_buffer;
 pub mod precharge;
+mod row_cell;
 pub mod rwl_driver;
 pub mod sense;
 
@@ -20,9 +21,9 @@ pub fn cells() -> Vec<Box<dyn Generator>> {
     vec![
         Box::new(bitcell),
         Box::new(small),
-        Box::new(clock_buffer::ClockBuffer::default()),
-        Box::new(rwl_driver::RwlDriver::default()),
-        Box::new(precharge::Precharge::default()),
-        Box::new(sense::Sense::default()),
+        Box::new(clock_buffer::ClockBuffer::new(Default::default()).expect("clock buffer sizes")),
+        Box::new(rwl_driver::RwlDriver::new(Default::default()).expect("RWL driver sizes")),
+        Box::new(precharge::Precharge::new(Default::default()).expect("precharge sizes")),
+        Box::new(sense::Sense::new(Default::default()).expect("sense sizes")),
     ]
 }

@@ -3,29 +3,12 @@ use crate::geometry::{Coord, Point, Rect};
 use crate::layout::Cell;
 use crate::primitives::contact::{Direction, mcon, poly_contact, via1};
 use crate::primitives::mos::{Stack, StackLayout, finger_steps, fingers};
-use crate::primitives::tap::{Tap, TapKind, implant, tap};
+use crate::primitives::tap::Tap;
+use crate::regfile::row_cell::{self, BAR, GATE_CONTACT_Y, HEIGHT, N_MOST, NMOS_Y, NWELL_Y, P_MOST, PMOS_TOP, TAP_X};
 use crate::tech::rules::*;
 use crate::tech::{Layer, MosKind, Size};
 
-pub const HEIGHT: Coord = 2845;
-
-// strips: nmos from the bottom, pmos down from the top
-const NMOS_Y: Coord = 235;
-const PMOS_TOP: Coord = 2610;
-const N_MOST: Coord = 840;
-const P_MOST: Coord = 1000;
-
-// horizontal tracks
-const RAIL: Coord = 295;
-const RAIL_MCON: Coord = 180;
-const GATE_CONTACT_Y: Coord = 1350;
-const BAR: (Coord, Coord) = (1275, 1425);
-const NWELL_Y: Coord = 1425;
 const PIN_SPAN: (Coord, Coord) = (850, 1850);
-
-// taps at the left edge
-const TAP_X: Coord = 390;
-const WELL_TAP_Y: Coord = 2520;
 
 /// A mirrored neighbour's diffusion sits as far past the side edge as ours sits inside it.
 const EDGE_DIFF: Coord = DIFF_SPACE / 2;
@@ -176,35 +159,14 @@ fn strap(cell: &mut Cell, columns: &[Coord], end: Option<Coord>) -> Point {
 }
 
 fn supplies(cell: &mut Cell, inverters: &[&Inverter], width: Coord) -> [Tap; 2] {
-    let vss_rail = Rect::new(0, 0, width, RAIL);
-    let vdd_rail = Rect::new(0, HEIGHT - RAIL, width, HEIGHT);
-    cell.rect(Layer::Met1, vss_rail);
-    cell.rect(Layer::Met1, vdd_rail);
-    cell.port(Layer::Met1, Port::Vss, vss_rail);
-    cell.port(Layer::Met1, Port::Vdd, vdd_rail);
-    let low = RAIL_MCON - MCON / 2;
-    let high = HEIGHT - RAIL_MCON + MCON / 2;
+    row_cell::rails(cell, width, Port::Vss, Port::Vdd);
 
     // sources to the rails
     for inverter in inverters {
-        for contact in inverter.n.contacts.iter().step_by(2) {
-            cell.rect(Layer::Li, Rect::new(contact.x0, low, contact.x1, contact.y1 + LI_LICON_ENCLOSURE_ONE));
-            mcon(cell, Point::new(contact.center().x, RAIL_MCON), Direction::Horizontal);
-        }
-        for contact in inverter.p.contacts.iter().step_by(2) {
-            cell.rect(Layer::Li, Rect::new(contact.x0, contact.y0 - LI_LICON_ENCLOSURE_ONE, contact.x1, high));
-            mcon(cell, Point::new(contact.center().x, HEIGHT - RAIL_MCON), Direction::Horizontal);
-        }
+        row_cell::drop_to_vss(cell, inverter.n.contacts.iter().step_by(2));
+        row_cell::rise_to_vdd(cell, inverter.p.contacts.iter().step_by(2));
     }
-
-    // taps under the rails at the left edge
-    let substrate = tap(cell, TapKind::Substrate, Point::new(TAP_X, RAIL));
-    cell.rect(Layer::Li, Rect::new(substrate.li.x0, low, substrate.li.x1, substrate.li.y1));
-    mcon(cell, Point::new(TAP_X, RAIL_MCON), Direction::Horizontal);
-    let well = tap(cell, TapKind::Well, Point::new(TAP_X, WELL_TAP_Y));
-    cell.rect(Layer::Li, Rect::new(well.li.x0, well.li.y0, well.li.x1, high));
-    mcon(cell, Point::new(TAP_X, HEIGHT - RAIL_MCON), Direction::Horizontal);
-    [substrate, well]
+    row_cell::left_taps(cell)
 }
 
 fn wells_and_implants(cell: &mut Cell, taps: &[Tap; 2], width: Coord) {
@@ -212,15 +174,7 @@ fn wells_and_implants(cell: &mut Cell, taps: &[Tap; 2], width: Coord) {
     cell.rect(Layer::Nwell, Rect::new(0, NWELL_Y, width, HEIGHT));
 
     // tap implants at the left edge, device implants right of them, all out to the edges
-    let column = taps[0].diff.x1 + IMPLANT_DIFF_ENCLOSURE;
-    for t in taps {
-        let grown = t.diff.expand(IMPLANT_DIFF_ENCLOSURE);
-        let to_edge = match t.kind {
-            TapKind::Substrate => Rect::new(0, 0, column, grown.y1),
-            TapKind::Well => Rect::new(0, grown.y0, column, HEIGHT),
-        };
-        cell.rect(implant(t.kind), to_edge);
-    }
+    let column = row_cell::tap_implants(cell, taps);
     cell.rect(Layer::Nsdm, Rect::new(column, 0, width, NWELL_Y));
     cell.rect(Layer::Psdm, Rect::new(column, NWELL_Y, width, HEIGHT));
 }

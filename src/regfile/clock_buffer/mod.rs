@@ -3,11 +3,12 @@
 mod layout;
 mod schematic;
 
-use crate::generator::{Generator, ParamError};
+use crate::generator::{Generator, ParamError, check_sizes};
 use crate::layout::{Library, Pin};
 use crate::netlist::Netlist;
 use crate::ports;
-use crate::tech::{MosKind, Size};
+use crate::tech::MosKind::{Nlvt, Plvt};
+use crate::tech::Size;
 
 pub const NAME: &str = "regfile_clock_buffer";
 
@@ -47,14 +48,8 @@ pub struct ClockBuffer {
 
 impl ClockBuffer {
     pub fn new(params: Params) -> Result<ClockBuffer, ParamError> {
-        for (size, kind) in [
-            (params.first_n, MosKind::Nlvt),
-            (params.first_p, MosKind::Plvt),
-            (params.second_n, MosKind::Nlvt),
-            (params.second_p, MosKind::Plvt),
-        ] {
-            kind.check(size.width, size.length).map_err(|reason| ParamError::new(NAME, reason))?;
-        }
+        let p = params;
+        check_sizes(NAME, &[(Nlvt, p.first_n), (Plvt, p.first_p), (Nlvt, p.second_n), (Plvt, p.second_p)])?;
         Ok(ClockBuffer { params })
     }
 }

@@ -3,11 +3,12 @@
 mod layout;
 mod schematic;
 
-use crate::generator::{Generator, ParamError};
+use crate::generator::{Generator, ParamError, check_sizes};
 use crate::layout::{Library, Pin};
 use crate::netlist::Netlist;
 use crate::ports;
-use crate::tech::{MosKind, Size};
+use crate::tech::MosKind::Plvt;
+use crate::tech::Size;
 
 pub const NAME: &str = "regfile_precharge";
 
@@ -40,9 +41,7 @@ pub struct Precharge {
 
 impl Precharge {
     pub fn new(params: Params) -> Result<Precharge, ParamError> {
-        for size in [params.precharge, params.keeper] {
-            MosKind::Plvt.check(size.width, size.length).map_err(|reason| ParamError::new(NAME, reason))?;
-        }
+        check_sizes(NAME, &[(Plvt, params.precharge), (Plvt, params.keeper)])?;
         Ok(Precharge { params })
     }
 }

@@ -3,35 +3,21 @@ use crate::geometry::{Coord, Point, Rect};
 use crate::layout::Cell;
 use crate::primitives::contact::{Direction, mcon, poly_contact, via1};
 use crate::primitives::mos::{Stack, StackLayout, Step, finger_steps, fingers};
-use crate::primitives::tap::{Tap, TapKind, implant, tap};
+use crate::primitives::tap::Tap;
+use crate::regfile::row_cell::{self, BAR, GATE_CONTACT_Y, HEIGHT, N_MOST, NMOS_Y, NWELL_Y, P_MOST, PMOS_TOP, TAP_X};
 use crate::tech::rules::*;
 use crate::tech::{Layer, MosKind};
-
-pub const HEIGHT: Coord = 2845;
-
-// strips: nmos from the bottom, pmos down from the top
-const NMOS_Y: Coord = 235;
-const PMOS_TOP: Coord = 2610;
-const N_MOST: Coord = 840;
-const P_MOST: Coord = 1000;
 
 /// The NAND's gate contacts sit between its strips, so its pmos must leave them room.
 const NAND_P_MOST: Coord = 900;
 
 // horizontal tracks
-const RAIL: Coord = 295;
-const RAIL_MCON: Coord = 180;
-const GATE_CONTACT_Y: Coord = 1350;
-const BAR: (Coord, Coord) = (1275, 1425);
 const NX_TRACK: Coord = 550;
 const SEL_TRACK: Coord = 1140;
 const CK_PAD: Coord = 1540;
 const UPPER_TRACK: (Coord, Coord) = (1825, 2055);
-const NWELL_Y: Coord = 1425;
 
-// taps and pins at the left edge
-const TAP_X: Coord = 390;
-const WELL_TAP_Y: Coord = 2520;
+// SEL pin over the taps at the left edge
 const SEL_PIN: (Coord, Coord) = (640, 1640);
 
 // clearances at the right edge, where the bitcell of column 0 abuts
@@ -276,39 +262,12 @@ fn driver_output(cell: &mut Cell, driver: &Driver, width: Coord) {
 }
 
 fn supplies(cell: &mut Cell, nand: &Nand, driver: &Driver, width: Coord) -> [Tap; 2] {
-    let vss_rail = Rect::new(0, 0, width, RAIL);
-    let vdd_rail = Rect::new(0, HEIGHT - RAIL, width, HEIGHT);
-    cell.rect(Layer::Met1, vss_rail);
-    cell.rect(Layer::Met1, vdd_rail);
-    cell.port(Layer::Met1, Port::Vss, vss_rail);
-    cell.port(Layer::Met1, Port::Vdd, vdd_rail);
-    let low = RAIL_MCON - MCON / 2;
-    let high = HEIGHT - RAIL_MCON + MCON / 2;
+    row_cell::rails(cell, width, Port::Vss, Port::Vdd);
 
-    // sources down to VSS
-    let nand_vss = nand.n.contacts.iter().step_by(4);
-    let driver_vss = driver.n.contacts.iter().step_by(2);
-    for contact in nand_vss.chain(driver_vss) {
-        cell.rect(Layer::Li, Rect::new(contact.x0, low, contact.x1, contact.y1 + LI_LICON_ENCLOSURE_ONE));
-        mcon(cell, Point::new(contact.center().x, RAIL_MCON), Direction::Horizontal);
-    }
-
-    // sources up to VDD
-    let nand_vdd = nand.p.contacts.iter().skip(1).step_by(2);
-    let driver_vdd = driver.p.contacts.iter().step_by(2);
-    for contact in nand_vdd.chain(driver_vdd) {
-        cell.rect(Layer::Li, Rect::new(contact.x0, contact.y0 - LI_LICON_ENCLOSURE_ONE, contact.x1, high));
-        mcon(cell, Point::new(contact.center().x, HEIGHT - RAIL_MCON), Direction::Horizontal);
-    }
-
-    // taps under the rails at the left edge
-    let substrate = tap(cell, TapKind::Substrate, Point::new(TAP_X, RAIL));
-    cell.rect(Layer::Li, Rect::new(substrate.li.x0, low, substrate.li.x1, substrate.li.y1));
-    mcon(cell, Point::new(TAP_X, RAIL_MCON), Direction::Horizontal);
-    let well = tap(cell, TapKind::Well, Point::new(TAP_X, WELL_TAP_Y));
-    cell.rect(Layer::Li, Rect::new(well.li.x0, well.li.y0, well.li.x1, high));
-    mcon(cell, Point::new(TAP_X, HEIGHT - RAIL_MCON), Direction::Horizontal);
-    [substrate, well]
+    // sources down to VSS and up to VDD
+    row_cell::drop_to_vss(cell, nand.n.contacts.iter().step_by(4).chain(driver.n.contacts.iter().step_by(2)));
+    row_cell::rise_to_vdd(cell, nand.p.contacts.iter().skip(1).step_by(2).chain(driver.p.contacts.iter().step_by(2)));
+    row_cell::left_taps(cell)
 }
 
 fn wells_and_implants(cell: &mut Cell, taps: &[Tap; 2], width: Coord) {
@@ -320,15 +279,7 @@ fn wells_and_implants(cell: &mut Cell, taps: &[Tap; 2], width: Coord) {
 
     // tap implants at the left edge, device implants right of them; the nsdm runs into the
     // bitcell's, the psdm stops short of the bitcell's pull-ups
-    let column = taps[0].diff.x1 + IMPLANT_DIFF_ENCLOSURE;
-    for t in taps {
-        let grown = t.diff.expand(IMPLANT_DIFF_ENCLOSURE);
-        let to_edge = match t.kind {
-            TapKind::Substrate => Rect::new(0, 0, column, grown.y1),
-            TapKind::Well => Rect::new(0, grown.y0, column, HEIGHT),
-        };
-        cell.rect(implant(t.kind), to_edge);
-    }
+    let column = row_cell::tap_implants(cell, taps);
     cell.rect(Layer::Nsdm, Rect::new(column, 0, width, NWELL_Y));
     cell.rect(Layer::Psdm, Rect::new(column, NWELL_Y, width - EDGE_PSDM, HEIGHT));
 }
@@ -358,8 +309,8 @@ mod tests {
         let near_edge = cell.shapes.iter().filter(|s| s.layer == Layer::Met1 && s.rect.x1 > width - MET1_SPACE);
         for shape in near_edge {
             assert!(
-                shape.rect.y1 <= RAIL
-                    || shape.rect.y0 >= HEIGHT - RAIL
+                shape.rect.y1 <= row_cell::RAIL
+                    || shape.rect.y0 >= HEIGHT - row_cell::RAIL
                     || (shape.rect.y0, shape.rect.y1) == (1825, 2055)
             );
         }

@@ -3,11 +3,12 @@
 mod layout;
 mod schematic;
 
-use crate::generator::{Generator, ParamError};
+use crate::generator::{Generator, ParamError, check_sizes};
 use crate::layout::{Library, Pin};
 use crate::netlist::Netlist;
 use crate::ports;
-use crate::tech::{MosKind, Size};
+use crate::tech::MosKind::{Nlvt, Plvt};
+use crate::tech::Size;
 
 pub const NAME: &str = "regfile_rwl_driver";
 
@@ -49,14 +50,8 @@ pub struct RwlDriver {
 
 impl RwlDriver {
     pub fn new(params: Params) -> Result<RwlDriver, ParamError> {
-        for (size, kind) in [
-            (params.gate_n, MosKind::Nlvt),
-            (params.gate_p, MosKind::Plvt),
-            (params.driver_n, MosKind::Nlvt),
-            (params.driver_p, MosKind::Plvt),
-        ] {
-            kind.check(size.width, size.length).map_err(|reason| ParamError::new(NAME, reason))?;
-        }
+        let p = params;
+        check_sizes(NAME, &[(Nlvt, p.gate_n), (Plvt, p.gate_p), (Nlvt, p.driver_n), (Plvt, p.driver_p)])?;
         Ok(RwlDriver { params })
     }
 }

@@ -3,11 +3,12 @@
 mod layout;
 mod schematic;
 
-use crate::generator::{Generator, ParamError};
+use crate::generator::{Generator, ParamError, check_sizes};
 use crate::layout::{Library, Pin};
 use crate::netlist::Netlist;
 use crate::ports;
-use crate::tech::{MosKind, Size};
+use crate::tech::MosKind::{Nlvt, Plvt};
+use crate::tech::Size;
 
 pub const NAME: &str = "regfile_sense";
 
@@ -60,18 +61,19 @@ pub struct Sense {
 impl Sense {
     pub fn new(params: Params) -> Result<Sense, ParamError> {
         let p = params;
-        for (size, kind) in [
-            (p.sense_n, MosKind::Nlvt),
-            (p.sense_p, MosKind::Plvt),
-            (p.pass_n, MosKind::Nlvt),
-            (p.pass_p, MosKind::Plvt),
-            (p.hold_n, MosKind::Nlvt),
-            (p.hold_p, MosKind::Plvt),
-            (p.out_n, MosKind::Nlvt),
-            (p.out_p, MosKind::Plvt),
-        ] {
-            kind.check(size.width, size.length).map_err(|reason| ParamError::new(NAME, reason))?;
-        }
+        check_sizes(
+            NAME,
+            &[
+                (Nlvt, p.sense_n),
+                (Plvt, p.sense_p),
+                (Nlvt, p.pass_n),
+                (Plvt, p.pass_p),
+                (Nlvt, p.hold_n),
+                (Plvt, p.hold_p),
+                (Nlvt, p.out_n),
+                (Plvt, p.out_p),
+            ],
+        )?;
         Ok(Sense { params })
     }
 }

@@ -21,7 +21,11 @@ Cells
 
 Each cell is clean in DRC, LVS and extraction on its own, with its own taps,
 in ``signoff run signoff/regfile.toml``. The row cells take the bitcell's
-row pitch and the column cells its column pitch.
+row pitch and the column cells its column pitch. Their gates are fed along
+poly bars over as many as 8 fingers, so their extraction keeps the wire
+resistance (``parasitics = "rc"``). With capacitance alone the extracted
+read at ss and 85 C was 0.15 ns faster (1.711 ns in the sign-off of commit
+ffe6d48).
 
 .. list-table::
    :header-rows: 1
@@ -136,16 +140,18 @@ it, run from the project's root after ``make views``.
    * - ``read_path.sp``
      - One clock buffer, 8 RWL drivers, the 8x8 array, 8 precharge and 8
        sense cells, with the loads below. Row 0 holds 0x55, row 1 0xAA and
-       rows 2 to 7 0xFF. Rows 1, 0, 1, 0 are read in four cycles of 4 ns
+       rows 2 to 7 0xFF. Rows 1, 0, 0, 1, 1 are read in five cycles of 4 ns
        high and 3 ns low, and each select moves in the middle of the low
-       phase. Cycle 0 only sets RDATA, so every bit is read as 1 after 0 and
-       as 0 after 1
+       phase. Cycle 0 only sets RDATA, and the other four read every bit as
+       1 after 0, 1 after 1, 0 after 1 and 0 after 0
    * - ``readpath.py``
      - Reads the waveforms and prints the figures of the read, worst over the
-       8 bits and cycles 1 to 3. It fails on a missing file or column, a
-       garbled row, a crossing that never happens, a cycle with other than
-       one RWL, an RBL not back at 90 % of VDD before the next read, and a
-       bit not read both ways
+       8 bits and cycles 1 to 4. A read of the same value as before counts
+       in the access only if RDATA dips past half VDD, from the edge to its
+       last crossing back. It fails on a missing file or column, a garbled
+       row, a crossing that never happens, a cycle with other than one RWL,
+       an RBL not back at 90 % of VDD before the next read, an RDATA that
+       ends at the wrong level, and a bit not read in all four ways
    * - ``keeper.sp``
      - Two columns of 16 cells with CK held high. In one, word 0 holds 1
        with RWL high and RBL is swept down from VDD, which gives the sense
@@ -154,7 +160,7 @@ it, run from the project's root after ``make views``.
        and the operating point gives the level that the keeper holds
    * - ``minimum_high.py``
      - Runs ``read_path.sp`` with other high times and bisects for the
-       shortest one after which every RDATA bit, in cycles 1 to 3, reaches
+       shortest one after which every RDATA bit, in cycles 1 to 4, reaches
        and keeps the right level in the following low phase. It checks 4 ns
        and 0.3 ns first and then takes 8 steps, 14.5 ps apart at the end
    * - ``load_caps.sp``
@@ -237,50 +243,59 @@ extracted figure to 4 ns.
    * - Clock buffer (CLK to CK)
      - 2
      - 452.5 ps
-     - 629.1 ps
+     - 700.2 ps
      - ``clk_ck_ps``
    * - NAND and RWL driver (CK to RWL)
      - 2
      - 219.2 ps
-     - 338.7 ps
+     - 363.3 ps
      - ``ck_rwl_ps``
    * - Read stack and sense inverter (RWL to SO), the bitline time
      - 1 and the bitline
      - 352.4 ps
-     - 436.4 ps
+     - 449.3 ps
      - ``rwl_so_ps``, ``bitline_ps``
    * - Clocked inverter into the latch (SO to LATCH)
      - 1
      - 119.9 ps
-     - 157.7 ps
+     - 173.6 ps
      - ``so_latch_ps``
    * - RDATA driver into 20 fF (LATCH to RDATA)
      - 1
      - 124.9 ps
-     - 150.1 ps
+     - 171.6 ps
      - ``latch_rdata_rise_ps``
    * - Read access of a 1 (CLK to RDATA)
      - 7 and the bitline
      - 1.269 ns
-     - 1.711 ns
+     - 1.857 ns
      - ``access_ns``
    * - Read access of a 0
      - 
      - 0.684 ns
-     - 0.904 ns
+     - 0.975 ns
      - ``access_fall_ns``
 
 Each stage is the worst over bits and cycles, and every column is alike, so
 the stages add up to the access. The architecture counted 9 gate delays and
 2.4 ns. The drawn path has 7 gates and the bitline, and on extracted cells
-it takes 1.71 ns, 2.29 ns inside the limit. The clock buffer and the bitline
-take 1.07 ns of it. A read of a 0 only moves the latch, which CKB opens
-before CK rises, and RDATA falls 310.0 ps after LATCH.
+it takes 1.86 ns, 2.14 ns inside the limit. The clock buffer and the bitline
+take 1.15 ns of it. A read of a 0 only moves the latch, which CKB opens
+before CK rises, and RDATA falls 335.7 ps after LATCH.
 
-The slowest edges on the path are CK rising (689.9 ps from 10 % to 90 %,
-extracted) and LATCH rising for a read of a 0 (692.3 ps), through two PMOS
-in series. After CLK falls, RWL reaches 50 % in 1.47 ns and every discharged
-RBL is back at 90 % of VDD in 1.73 ns (``rwl_fall_ps``, ``precharge_ps``).
+A 1 read after a 1 is no slower, but RDATA is not steady meanwhile. The
+latch opens onto the precharged bitline at the rising edge, so LATCH rises
+and RDATA falls to 0 V until the bitline discharges, and RDATA then rises
+again with the same timing as a 1 read after a 0. The largest excursion of
+RDATA from the level it holds is 1.221 V on extracted cells (``glitch_v``).
+RDATA is only specified from the read access time, so this is allowed, but
+the datasheet must say so, and a user must not take RDATA as a level
+between the rising edge and the read access time.
+
+The slowest edges on the path are CK rising (763.2 ps from 10 % to 90 %,
+extracted) and LATCH rising for a read of a 0 (740.0 ps), through two PMOS
+in series. After CLK falls, RWL reaches 50 % in 1.61 ns and every discharged
+RBL is back at 90 % of VDD in 1.89 ns (``rwl_fall_ps``, ``precharge_ps``).
 The second figure is a floor for the minimum CLK low time, which the pattern
 bench is to set.
 
@@ -293,20 +308,20 @@ The same extracted run at the other corners gives the figures below.
      - Read access
      - Bitline time
    * - ss, 85 C
-     - 1.711 ns
-     - 436.4 ps
+     - 1.857 ns
+     - 449.3 ps
    * - fs, 27 C
-     - 1.412 ns
-     - 364.2 ps
+     - 1.566 ns
+     - 377.8 ps
    * - sf, 27 C
-     - 1.339 ns
-     - 314.5 ps
-   * - tt, 27 C
-     - 1.316 ns
+     - 1.478 ns
      - 325.9 ps
+   * - tt, 27 C
+     - 1.460 ns
+     - 338.0 ps
    * - ff, -40 C
-     - 1.000 ns
-     - 239.5 ps
+     - 1.143 ns
+     - 251.3 ps
 
 The bitline time will carry its own row once the 8x8 block is extracted, at
 that figure plus 10 % (Design review, R2). The figures here are on separate
@@ -321,18 +336,18 @@ with 16 cells on each bitline as in the 16-word block, and each has its own
 row in the sign-off.
 
 At ss and 85 C (``signoff sim signoff/regfile.toml keeper --corner ss_hot
--j 1``) the sense inverter trips at 0.752 V on RBL. There the read stack
-sinks 64.5 uA and the keeper, with its gate held at 0 V, sources 5.05 uA, a
-ratio of 12.8 against at least 5 in ``keeper_against_stack``. With its gate
-on SO, which is also at the trip point, it sources 0.09 uA. A read stack at
+-j 1``) the sense inverter trips at 0.753 V on RBL. There the read stack
+sinks 64.5 uA and the keeper, with its gate held at 0 V, sources 4.97 uA, a
+ratio of 13.0 against at least 5 in ``keeper_against_stack``. With its gate
+on SO, which is also at the trip point, it sources 0.07 uA. A read stack at
 minimum width, 26 uA in the architecture's first estimate, would still win
 by about 5 to 1.
 
 At ff and 85 C (``signoff sim signoff/regfile.toml keeper --corner ff_cold
 --at temp=85 -j 1``), with the selected cell holding 0 and 15 cells holding 1
-with RWL low, RBL settles at 1.1999 V against a trip point of 0.731 V, a
-margin of 469 mV against at least 200 mV in ``keeper_hold``. The bitline then
-leaks 2.19 nA, against 8.38 uA that the keeper can give.
+with RWL low, RBL settles at 1.1999 V against a trip point of 0.735 V, a
+margin of 465 mV against at least 200 mV in ``keeper_hold``. The bitline then
+leaks 2.19 nA, against 8.15 uA that the keeper can give.
 
 In the same kind of schematic trial, a keeper of L = 2 um slowed the bitline
 by 27 ps at ss and 85 C, because its gate loads SO more than its current
@@ -342,7 +357,7 @@ L = 1 um.
 Minimum CLK high time
 ---------------------
 
-The read needs CLK high for at least 1.023 ns at ss and 85 C on the
+The read needs CLK high for at least 1.095 ns at ss and 85 C on the
 extracted cells, with a resolution of 14.5 ps, from ``signoff sim
 signoff/regfile.toml min_high --corner ss_hot --at cells_drawn=1 -j 1``
 (10 transients). On the schematics it is 0.734 ns (``--schematic --at
@@ -387,6 +402,6 @@ Open points
 * CK rises slowly, with the clock buffer at the limits of a row cell. A
   lighter clock tree (for example, a local buffer for the data flops) would
   speed up the whole path.
-* RWL falls 1.47 ns after CLK on extracted cells at ss and 85 C. The address
+* RWL falls 1.61 ns after CLK on extracted cells at ss and 85 C. The address
   latches must not open before that, which the pattern bench is to check
   with the real latches.

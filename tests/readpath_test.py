@@ -62,9 +62,9 @@ class Read:
     Times are in seconds. Cycle k rises at FIRST + k PERIOD and reads row ROWS[k].
     """
 
-    FIRST, HIGH, PERIOD, CYCLES = 2 * NS, 4 * NS, 7 * NS, 4
+    FIRST, HIGH, PERIOD, CYCLES = 2 * NS, 4 * NS, 7 * NS, None
 
-    def __init__(self, rows=(1, 0, 1, 0), words=None, bits=8, rwl_rows=8):
+    def __init__(self, rows=(1, 0, 1, 0, 0, 1, 1), words=None, bits=8, rwl_rows=8):
         self.rows, self.words, self.bits, self.rwl_rows = list(rows), dict(words or readpath.WORDS), bits, rwl_rows
         self.clk_ck = 400 * PS
         self.ck_rwl = 200 * PS
@@ -80,6 +80,7 @@ class Read:
         # full-swing move times by (edge, cycle, bit), for the edges that readpath.SLEWS names
         self.widths = {}
         self.rdata_high = {}
+        self.dip = {}
         self.droop_at = 1.5 * NS
 
     def width(self, edge, cycle, bit=None):
@@ -87,6 +88,13 @@ class Read:
 
     def delay(self, stage, cycle, bit):
         return getattr(self, stage) + self.extra.get((stage, cycle, bit), 0.0)
+
+    def dips(self, cycle, bit):
+        """A read of 1 after 1 whose RDATA dip ends before the latch falls again, as on the real path."""
+        if not cycle or not self.words.get(self.rows[cycle], 0) >> bit & 1 or not self.words.get(self.rows[cycle - 1], 0) >> bit & 1:
+            return False
+        down = self.delay("ck_latch", cycle, bit) + self.delay("latch_rdata_fall", cycle, bit) + EDGE
+        return down < self.ck_rwl + self.delay("rwl_so", cycle, bit) + self.delay("so_latch", cycle, bit) - EDGE
 
     def signals(self):
         clk, ck = Signal(0.0), Signal(0.0)
@@ -108,6 +116,11 @@ class Read:
             rwl_rise = ck_rise + self.ck_rwl
             for bit in range(self.bits):
                 value = self.words.get(row, 0) >> bit & 1
+                if self.dips(cycle, bit):
+                    # a 1 after a 1: the latch opens onto the precharged bitline and RDATA dips
+                    latch_rise = ck_rise + self.delay("ck_latch", cycle, bit)
+                    latch[bit].move(latch_rise, VDD)
+                    rdata[bit].move(latch_rise + self.delay("latch_rdata_fall", cycle, bit), self.dip.get((cycle, bit), 0.0))
                 if value:
                     so_rise = rwl_rise + self.delay("rwl_so", cycle, bit)
                     rbl[bit].move(so_rise - 100 * PS, 0.0).move(fall + self.delay("precharge", cycle, bit), VDD)
@@ -135,7 +148,7 @@ class Read:
 
     def write(self, path, drop=()):
         columns = {name: signal for name, signal in self.signals().items() if name not in drop}
-        stop = self.FIRST + self.CYCLES * self.PERIOD
+        stop = self.FIRST + (self.CYCLES or len(self.rows)) * self.PERIOD
         # whole femtoseconds, so that two breakpoints a rounding error apart give one row
         times = sorted({0.0, stop, *(round(time / 1e-15) * 1e-15 for signal in columns.values() for time, _ in signal.points if 0 < time < stop)})
         lines = ["time " + " ".join(columns)]
@@ -155,6 +168,11 @@ class Read:
             for bit in range(self.bits):
                 value = self.words[row] >> bit & 1
                 if value == self.words[before] >> bit & 1:
+                    dip = self.dip.get((cycle, bit), 0.0) if self.dips(cycle, bit) else VDD
+                    keep("glitch", VDD - dip if value else 0.0)
+                    if value and dip < VDD / 2:
+                        stages = [self.clk_ck, self.ck_rwl] + [self.delay(stage, cycle, bit) for stage in ("rwl_so", "so_latch", "latch_rdata_rise")]
+                        keep("access_rise", sum(stages))
                     continue
                 keep("rwl_fall", self.clk_ck + self.ck_rwl)
                 keep("ck_rise", 0.8 * self.width("ck_rise", cycle))
@@ -209,6 +227,7 @@ class Folder(unittest.TestCase):
             self.assertAlmostEqual(figures[f"{name}_ps"], expected[name] / PS, delta=0.1, msg=name)
         self.assertAlmostEqual(figures["rwl_fall_ps"], expected["rwl_fall"] / PS, delta=0.1)
         self.assertAlmostEqual(figures["precharge_ps"], expected["precharge"] / PS, delta=0.1)
+        self.assertAlmostEqual(figures["glitch_v"], expected["glitch"], delta=1e-3)
         for name in readpath.SLEWS:
             self.assertAlmostEqual(figures[f"{name}_slew_ps"], expected[name] / PS, delta=0.1, msg=name)
 
@@ -304,6 +323,35 @@ class Figures(Folder):
                 self.assertAlmostEqual(figures["rwl_fall_ps"], 600.0, delta=0.1)
                 self.assertFigures(figures, read)
 
+    def test_repeated_one_dips_and_settles(self):
+        # A 1 read after a 1 dips to 0 V and settles as late as a 1 read after a 0, with equal delays.
+        read = Read()
+        figures = self.figures(read)
+        self.assertAlmostEqual(figures["glitch_v"], VDD, delta=1e-3)
+        self.assertAlmostEqual(figures["access_rise_ns"], 1.145, delta=1e-4)
+        self.assertFigures(figures, read)
+
+    def test_slowest_of_repeated_and_changed_either_order(self):
+        # Bit 0 reads 1 after 0 in cycle 3 and 1 after 1 in cycle 4.
+        for slow, fast in ((4, 3), (3, 4)):
+            with self.subTest(slow=slow):
+                read = Read()
+                read.extra["rwl_so", slow, 0] = 80 * PS
+                read.extra["rwl_so", fast, 0] = 30 * PS
+                figures = self.figures(read)
+                self.assertAlmostEqual(figures["access_rise_ns"], 1.225, delta=1e-4)
+                self.assertFigures(figures, read)
+
+    def test_shallow_dip(self):
+        # A dip that stays above half VDD is reported, and the read counts as valid from the edge.
+        read = Read()
+        for cycle, bit in ((4, 0), (4, 2), (4, 4), (4, 6), (6, 1), (6, 3), (6, 5), (6, 7)):
+            read.dip[cycle, bit] = 0.8
+        read.extra["rwl_so", 4, 0] = 900 * PS
+        figures = self.figures(read)
+        self.assertAlmostEqual(figures["glitch_v"], VDD - 0.8, delta=1e-3)
+        self.assertAlmostEqual(figures["access_rise_ns"], 1.145, delta=1e-4)
+
     def test_bump_before_edge(self):
         # RDATA1 holds 0 after cycle 1 and bumps to 30 % of VDD in that low phase before it rises in
         # cycle 2. The rising edge starts at its last 10 % crossing, not at the bump.
@@ -389,9 +437,9 @@ class Refused(Folder):
 
     def test_rdata_never_moves(self):
         # RDATA0 would rise long after the end of the run.
-        read = Read()
-        read.extra["latch_rdata_rise", 3, 0] = 30 * NS
-        self.assertRefused(read.write(self.folder / "readpath.txt"), "cycle 3: RDATA0 never rises")
+        read = Read(rows=(1, 0, 1, 0, 0, 1, 1, 0))
+        read.extra["latch_rdata_rise", 7, 0] = 30 * NS
+        self.assertRefused(read.write(self.folder / "readpath.txt"), "cycle 7: RDATA0 never rises")
 
     def test_rdata_crosses_back(self):
         read = Read()
@@ -436,6 +484,16 @@ class Refused(Folder):
         read = Read(rows=(0, 0, 0, 0))
         self.assertRefused(read.write(self.folder / "readpath.txt"), "not measured: RDATA0 as 1 after 0")
 
+    def test_repeated_one_stays_down(self):
+        # RDATA1 dips in its last 1-after-1 read and never comes back up.
+        read = Read()
+        read.extra["latch_rdata_rise", 6, 1] = 30 * NS
+        self.assertRefused(read.write(self.folder / "readpath.txt"), "cycle 6: RDATA1 should hold 1 and ends at the other level")
+
+    def test_no_repeated_read(self):
+        read = Read(rows=(1, 0, 1, 0))
+        self.assertRefused(read.write(self.folder / "readpath.txt"), "not measured: RDATA0 as 1 after 1")
+
     def test_no_supply(self):
         code, figures, error = run(self.good())
         self.assertNotEqual(code, 0)
@@ -446,8 +504,9 @@ class Refused(Folder):
 class Hold(Folder):
     # minimum_high.failures: RDATA must reach the band within 10 % of its rail in the low phase and stay there.
 
-    def failures(self, read):
-        return minimum_high.failures(readpath.Waves(read.write(self.folder / "readpath.txt")), VDD)
+    def failures(self, read, rows=None):
+        waves = readpath.Waves(read.write(self.folder / "readpath.txt"))
+        return minimum_high.failures(waves, VDD, rows=rows or read.rows)
 
     def test_holds(self):
         self.assertEqual(self.failures(Read()), [])
@@ -501,15 +560,14 @@ class Hold(Folder):
     def test_stale_word(self):
         # RDATA keeps 0xAA in every cycle, as when the latch closes before the new word arrives,
         # so all 8 bits are wrong after cycles 1 and 3.
-        found = self.failures(Read(rows=(1, 1, 1, 1)))
-        self.assertEqual(len(found), 16)
-        self.assertTrue(all(line.startswith(("cycle 1 ", "cycle 3 ")) for line in found))
+        found = self.failures(Read(rows=(1,) * 7), rows=Read().rows)
+        self.assertEqual(len(found), 24)
+        self.assertTrue(all(line.startswith(("cycle 1 ", "cycle 3 ", "cycle 4 ")) for line in found))
 
     def test_cycle_count(self):
         read = Read(rows=(1, 0, 1))
-        read.CYCLES = 3
         with self.assertRaises(readpath.WaveError):
-            self.failures(read)
+            self.failures(read, rows=Read().rows)
 
 
 class Search(unittest.TestCase):
@@ -559,8 +617,8 @@ class Command(Folder):
         """)
 
     def command(self, mode="good"):
-        good = Read().write(self.folder / "good.txt")
-        stale = Read(rows=(1, 1, 1, 1)).write(self.folder / "stale.txt")
+        good = Read(rows=minimum_high.ROWS).write(self.folder / "good.txt")
+        stale = Read(rows=[1] * len(minimum_high.ROWS)).write(self.folder / "stale.txt")
         tools = self.folder / "bin"
         tools.mkdir()
         fake = tools / "ngspice"
@@ -600,7 +658,7 @@ class Simulated(unittest.TestCase):
         code, figures, error = run(path, "--vdd", VDD)
         self.assertEqual(code, 0, error)
         printed = dict(line.split(" = ") for line in (CASES / "readpath_ss_hot.figures").read_text().split("\n") if " = " in line)
-        # Every column of the array is drawn alike, so bits 0 and 1 carry the worst of all 8.
+        # Every column of the schematic array is alike, so bit 0 carries the worst of all 8.
         self.assertEqual(set(figures), set(printed))
         for name, value in printed.items():
             self.assertAlmostEqual(figures[name], float(value), delta=1e-3 if name.endswith("_ns") else 1.0, msg=name)

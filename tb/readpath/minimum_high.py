@@ -14,7 +14,7 @@ from readpath import WORDS, WaveError, Waves, clock_edges  # noqa: E402
 DECK = Path(__file__).resolve().parent / "read_path.sp"
 
 # rows read by read_path.sp, one per cycle
-ROWS = [1, 0, 1, 0]
+ROWS = [1, 0, 0, 1, 1]
 
 # RDATA band, a tenth of VDD from either rail
 BAND = 0.1

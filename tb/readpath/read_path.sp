@@ -7,17 +7,20 @@
 * The run sets cells_drawn: 0 on schematics, 1 on extracted cells, where the capacitors would count the tiles
 * twice. The deck gives it no default, so a run that leaves it out stops with an error.
 .param tperiod={thigh + tlow}
-.param tstop={tfirst + 4 * tperiod}
+.param tstop={tfirst + 5 * tperiod}
+.param tsel1={tfirst + tperiod - tlow / 2}
+.param tsel3={tfirst + 3 * tperiod - tlow / 2}
 
 * supplies
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 
 * CLK and the row selects
-* Each select moves in the middle of the low phase. Row 1 is read in cycles 0 and 2, row 0 in cycles 1 and 3.
+* Each select moves in the middle of the low phase. Rows 1, 0, 0, 1 and 1 are read in cycles 0 to 4, so that
+* after cycle 0 every bit is read as 1 after 0, 1 after 1, 0 after 1 and 0 after 0.
 vclk clk 0 pulse(0 {vdd} {tfirst * 1n} {tedge * 1n} {tedge * 1n} {(thigh - tedge) * 1n} {tperiod * 1n})
-vsel1 sel1 0 pulse(0 {vdd} {(tfirst - tlow / 2) * 1n} {tedge * 1n} {tedge * 1n} {(tperiod - tedge) * 1n} {2 * tperiod * 1n})
-vsel0 sel0 0 pulse(0 {vdd} {(tfirst - tlow / 2 + tperiod) * 1n} {tedge * 1n} {tedge * 1n} {(tperiod - tedge) * 1n} {2 * tperiod * 1n})
+vsel1 sel1 0 pwl(0 {vdd} {tsel1 * 1n} {vdd} {(tsel1 + tedge) * 1n} 0 {tsel3 * 1n} 0 {(tsel3 + tedge) * 1n} {vdd})
+vsel0 sel0 0 pwl(0 0 {tsel1 * 1n} 0 {(tsel1 + tedge) * 1n} {vdd} {tsel3 * 1n} {vdd} {(tsel3 + tedge) * 1n} 0)
 vsel2 sel2 0 0
 vsel3 sel3 0 0
 vsel4 sel4 0 0

@@ -128,7 +128,7 @@ def fired_row(waves, rows, vdd, start, stop, cycle):
 
 
 def measure(waves, vdd, words=WORDS):
-    """Figures in seconds, worst over bits and over every cycle after the first."""
+    """Figures in seconds (the glitch in volts), worst over bits and over every cycle after the first."""
     bits = waves.indices(r"v\(rdata(\d+)\)")
     rows = waves.indices(r"v\(rwl(\d+)\)")
     if not bits:
@@ -154,7 +154,8 @@ def measure(waves, vdd, words=WORDS):
         reads.append((rise, stop, row, rwl))
 
     figures = {name: [] for name in ("access_rise", "access_fall", "clk_ck", "ck_rwl", "rwl_so", "so_latch",
-                                     "latch_rdata_rise", "ck_latch", "latch_rdata_fall", "rwl_fall", "precharge", *SLEWS)}
+                                     "latch_rdata_rise", "ck_latch", "latch_rdata_fall", "rwl_fall", "precharge",
+                                     "glitch", *SLEWS)}
     covered = set()
     for cycle in range(1, len(reads)):
         rise, stop, row, rwl = reads[cycle]
@@ -183,8 +184,17 @@ def measure(waves, vdd, words=WORDS):
             value, before = words[row] >> bit & 1, words[reads[cycle - 1][2]] >> bit & 1
             rdata = f"v(rdata{bit})"
             if value == before:
-                if waves.crossing(rdata, half, not value, rise, stop) is not None:
-                    raise WaveError(f"cycle {cycle}: RDATA{bit} should hold {value} and crosses half VDD")
+                # The latch opens onto a precharged bitline, so a 1 read after a 1 may dip before it settles.
+                levels = waves.window(rdata, rise, stop)
+                figures["glitch"].append(vdd - min(levels) if value else max(levels))
+                covered.add((bit, value, False))
+                away = waves.crossing(rdata, half, not value, rise, stop)
+                if away is None:
+                    continue
+                back = waves.last_crossing(rdata, half, bool(value), away, stop)
+                if back is None or waves.crossing(rdata, half, not value, back, stop) is not None:
+                    raise WaveError(f"cycle {cycle}: RDATA{bit} should hold {value} and ends at the other level")
+                figures["access_rise" if value else "access_fall"].append(back - rise)
                 continue
             out = waves.crossing(rdata, half, bool(value), rise, stop)
             if out is None:
@@ -194,7 +204,7 @@ def measure(waves, vdd, words=WORDS):
             latch = waves.crossing(f"v(xsense{bit}.latch)", half, not value, rise, out)
             if latch is None:
                 raise WaveError(f"cycle {cycle}: LATCH of bit {bit} never {'falls' if value else 'rises'} before RDATA{bit}")
-            covered.add((bit, value))
+            covered.add((bit, value, True))
             if value:
                 so = waves.crossing(f"v(so{bit})", half, True, rwl, latch)
                 if so is None:
@@ -219,8 +229,10 @@ def measure(waves, vdd, words=WORDS):
                 slew("latch_rise", f"v(xsense{bit}.latch)", latch, True)
                 slew("rdata_fall", rdata, out, False)
 
-    # every bit read as 1 after 0 and as 0 after 1
-    missing = [f"RDATA{bit} as {value} after {1 - value}" for bit in bits for value in (1, 0) if (bit, value) not in covered]
+    # every bit read as 1 and as 0, each after the other value and after itself
+    cases = [(1, True), (0, True), (1, False), (0, False)]
+    missing = [f"RDATA{bit} as {value} after {1 - value if changed else value}" for bit in bits
+               for value, changed in cases if (bit, value, changed) not in covered]
     if missing:
         raise WaveError(f"not measured: {', '.join(missing)}")
     return {name: max(values) for name, values in figures.items()}
@@ -233,6 +245,7 @@ def report(worst):
     lines += [(f"{name}_ps", worst[name] * 1e12, 1) for name in
               ("clk_ck", "ck_rwl", "rwl_so", "so_latch", "latch_rdata_rise", "ck_latch", "latch_rdata_fall")]
     lines += [("rwl_fall_ps", worst["rwl_fall"] * 1e12, 1), ("precharge_ps", worst["precharge"] * 1e12, 1)]
+    lines += [("glitch_v", worst["glitch"], 3)]
     lines += [(f"{name}_slew_ps", worst[name] * 1e12, 1) for name in SLEWS]
     return [f"{name} = {value:.{digits}f}" for name, value, digits in lines]
 

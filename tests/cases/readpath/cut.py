@@ -2,7 +2,7 @@
 """Writes readpath_ss_hot.txt and readpath_ss_hot.figures from a run folder of the read_path bench.
 
 Usage: python3 tests/cases/readpath/cut.py RUN_FOLDER COMMAND
-The waveforms keep bits 0 and 1 and the first 22.49 ns, with voltages to 0.1 mV. The figures are those the
+The waveforms keep bit 0 over the whole run, with voltages to 0.1 mV; bit 0 is read every way there. The figures are those the
 post script printed for the whole run, after a first line that names the command of that run.
 """
 
@@ -10,9 +10,7 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-KEEP = ["time", "v(clk)", "v(ck)", "v(rwl0)", "v(rwl1)", "v(rbl0)", "v(rbl1)", "v(so0)", "v(so1)",
-        "v(xsense0.latch)", "v(xsense1.latch)", "v(rdata0)", "v(rdata1)"]
-STOP = 22.49e-9
+KEEP = ["time", "v(clk)", "v(ck)", "v(rwl0)", "v(rwl1)", "v(rbl0)", "v(so0)", "v(xsense0.latch)", "v(rdata0)"]
 
 
 def main():
@@ -23,14 +21,14 @@ def main():
     out = [" ".join(KEEP)]
     for line in lines[1:]:
         words = line.split()
-        if not words or float(words[0]) > STOP:
+        if not words:
             continue
         values = [float(words[index]) for index in columns]
         out.append(" ".join([f"{values[0]:.7e}"] + [f"{value:.4f}" for value in values[1:]]))
     (HERE / "readpath_ss_hot.txt").write_text("\n".join(out) + "\n")
 
     figures = [line for line in (folder / "post.log").read_text().split("\n") if " = " in line]
-    header = f"# {command}, all 8 bits; the .txt beside it keeps bits 0 and 1 and the first three cycles (cut.py)"
+    header = f"# {command}, all 8 bits; the .txt beside it keeps bit 0 (cut.py)"
     (HERE / "readpath_ss_hot.figures").write_text("\n".join([header] + figures) + "\n")
 
 

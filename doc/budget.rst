@@ -3,10 +3,10 @@ Run and time budget
 
 Every mismatch sample is its own ngspice run, so the sign-off's time grows
 with the number of runs, and each run pays for loading the models first. The
-figures below were measured on the landing of the bitcell, one ngspice
-thread per run, on an 8-core Xeon at 2.0 GHz. The ``.ci/run`` row was measured
-again once ``cargo fmt --check`` and clippy joined CI. Runs limited to two
-cores used ``taskset -c 0,1``.
+figures below were measured with one ngspice thread per run on an 8-core
+Xeon at 2.0 GHz, the model loads and the hold sample on the landing of the
+bitcell, and the rest again once the read-path cells and their benches had
+joined the sign-off. Runs limited to two cores used ``taskset -c 0,1``.
 
 Measured figures
 ----------------
@@ -28,13 +28,18 @@ Measured figures
    * - One hold sample (two DC sweeps of 1001 points on the extracted cell)
      - 0.4 to 1.4 s
      - ``ngspice -b`` on a run folder of the sign-off
-   * - ``signoff run signoff/regfile.toml``, 50 hold samples, the bitcell
-       and the 3x3 array
-     - 15.6 s (8 cores), 45.9 s (``-j 2``)
+   * - One read-path transient (five cycles of the 8x8 read array on the
+       extracted cells, wire resistance included, at ``ss_hot``)
+     - 69 s, one run
+     - ``signoff sim signoff/regfile.toml read_path --corner ss_hot --at
+       cells_drawn=1 -j 1``, wall time
+   * - ``signoff run signoff/regfile.toml``, 50 hold samples, one read path
+       and two keeper runs, six cells
+     - 75 s (8 cores)
      - wall time of the whole run
    * - ``.ci/run`` on a clean clone with an empty HOME, with format and
        lint checks
-     - 75 s (8 cores), 155 s (2 cores)
+     - CI8 s (8 cores), 246 s (2 cores)
      - ``bash .ci/run``, wall time as it prints it
 
 The first estimate of about 10 s per model load, on which R4 of the design

@@ -368,8 +368,8 @@ the fall of CK, which the real clock load will move.
 
 A bit holds if RDATA reaches the band within 10 % of VDD of its rail before
 CLK rises again and stays there. RDATA may still be moving when CLK falls,
-because the latch closes on CK, which falls two inverters after CLK. The limit is
-therefore shorter than the read access, and RDATA is valid only from the
+because the latch closes on CK, which falls two inverters after CLK. The
+limit is therefore shorter than the read access, and RDATA is valid only from the
 read access time, as the datasheet states. The search assumes that a read
 that holds at one high time holds at every longer one, and the 10 runs
 agree with that.
@@ -396,9 +396,10 @@ Open points
   estimates, so the read access, the bitline time and the minimum high time
   must be taken again on the extracted block.
 * Each inverter of the clock buffer and the RWL driver takes its gate from
-  one poly contact at the end of a bar over all fingers. The extraction of
-  the sign-off counts capacitance only, so the poly resistance of the
-  8-finger bars is not in these figures.
+  one poly contact at the end of a bar over all fingers. Wire resistance in
+  the four cells, those bars among it, costs about 0.15 ns at ss and 85 C
+  (Cells). A contact at both ends of a bar, or a met1 strap along it, would
+  win part of that back.
 * CK rises slowly, with the clock buffer at the limits of a row cell. A
   lighter clock tree (for example, a local buffer for the data flops) would
   speed up the whole path.

@@ -47,7 +47,10 @@ WWL of the write word rises if WE was set, the write drivers hold WBL and WBLB
 at full swing, and RWL of the read word rises so that the selected cell
 discharges RBL if it holds a 1. RBL is precharged while CLK is low and held by
 a weak keeper. A sense inverter and a latch open while CLK is high give RDATA,
-which holds through the low phase.
+which holds through the low phase. Between the rising edge and the read
+access time RDATA can move even when the bit read equals the one before,
+because the latch opens onto a precharged bitline (Read path), so RDATA must
+not be taken as a level in that window.
 
 Clocking rules
 --------------

@@ -333,26 +333,52 @@ Keeper
 The keeper must lose clearly to the read stack and still hold RBL when the
 clock stops high. Both figures come from ``keeper.sp`` on extracted cells,
 with 16 cells on each bitline as in the 16-word block, and each has its own
-row in the sign-off.
+row in the sign-off at every corner: ``keeper_against_stack`` (at least 5)
+at the corner's own temperature, and ``keeper_hold`` (at least 200 mV) at
+85 C. The table comes from ``signoff sim signoff/regfile.toml keeper
+--corner C -j 1``, which runs both.
 
-At ss and 85 C (``signoff sim signoff/regfile.toml keeper --corner ss_hot
--j 1``) the sense inverter trips at 0.753 V on RBL. There the read stack
-sinks 64.5 uA and the keeper, with its gate held at 0 V, sources 4.97 uA, a
-ratio of 13.0 against at least 5 in ``keeper_against_stack``. With its gate
-on SO, which is also at the trip point, it sources 0.07 uA. A read stack at
-minimum width, 26 uA in the architecture's first estimate, would still win
-by about 5 to 1.
+.. list-table::
+   :header-rows: 1
 
-At ff and 85 C (``signoff sim signoff/regfile.toml keeper --corner ff_cold
---at temp=85 -j 1``), with the selected cell holding 0 and 15 cells holding 1
-with RWL low, RBL settles at 1.1999 V against a trip point of 0.735 V, a
-margin of 465 mV against at least 200 mV in ``keeper_hold``. The bitline then
-leaks 2.19 nA, against 8.15 uA that the keeper can give.
+   * - Corner
+     - Stack over keeper
+     - Hold margin at 85 C
+   * - fs
+     - 10.57
+     - 345.3 mV
+   * - ss
+     - 12.98
+     - 447.3 mV
+   * - tt
+     - 14.02
+     - 455.3 mV
+   * - ff
+     - 15.24
+     - 465.1 mV
+   * - sf
+     - 23.23
+     - 568.5 mV
 
-In the same kind of schematic trial, a keeper of L = 2 um slowed the bitline
-by 27 ps at ss and 85 C, because its gate loads SO more than its current
-slows RBL, and one of L = 0.5 um gained 7 ps at twice the current. We kept
-L = 1 um.
+fs is the worst corner for both, because its nMOS is the slow device (Design
+review, R9). The read stack is weakest there against a strong keeper, and
+the sense inverter's trip point sits highest (0.855 V at 85 C). At ss and 85 C, for example,
+the sense inverter trips at 0.753 V on RBL, where the read stack sinks
+64.5 uA and the keeper, with its gate held at 0 V, sources 4.97 uA. With its
+gate on SO, which is also at the trip point, it sources only 0.07 uA. A read
+stack at minimum width, 26 uA in the architecture's first estimate, would
+still win by about 5 to 1 there.
+
+With CLK stopped high at ff and 85 C, the selected cell holding 0 and 15
+cells holding 1 with RWL low, RBL settles at 1.1999 V against a trip point
+of 0.735 V. The bitline then leaks 2.19 nA, against 8.15 uA that the keeper
+can give, so leakage hardly moves RBL at any corner, and the margin is set
+by the trip point.
+
+In schematic trials of the read bench with the keeper changed, one of
+L = 2 um slowed the bitline by 27 ps at ss and 85 C, because its gate loads
+SO more than its current slows RBL, and one of L = 0.5 um gained 7 ps at
+twice the current. We kept L = 1 um.
 
 Minimum CLK high time
 ---------------------

@@ -34,12 +34,12 @@ Measured figures
      - ``signoff sim signoff/regfile.toml read_path --corner ss_hot --at
        cells_drawn=1 -j 1``, wall time
    * - ``signoff run signoff/regfile.toml``, 50 hold samples, one read path
-       and two keeper runs, six cells
+       and ten keeper runs, six cells
      - 75 s (8 cores)
      - wall time of the whole run
    * - ``.ci/run`` on a clean clone with an empty HOME, with format and
        lint checks
-     - CI8 s (8 cores), 246 s (2 cores)
+     - 133 s (8 cores), 314 s (2 cores)
      - ``bash .ci/run``, wall time as it prints it
 
 The first estimate of about 10 s per model load, on which R4 of the design
@@ -73,8 +73,8 @@ Runs per sign-off
      - 1
      - 1, until the block's read bench replaces it
    * - keeper (``keeper_against_stack``, ``keeper_hold``)
-     - 2
-     - 2
+     - 10 (5 corners, each also at 85 C)
+     - 10
    * - leakage
      - not built
      - 1
@@ -87,4 +87,7 @@ A pattern transient is budgeted at 2 minutes of one core. With 16 pattern
 runs, 5 read runs and the faults' copies, the sign-off of the 8x8 block is
 expected near 20 minutes on two cores, which leaves room in the 60 minutes
 for the 4-word and 16-word blocks only if the measured pattern time holds.
-The first pattern run is to be measured before that is decided.
+The first pattern run is to be measured before that is decided. The read
+path of the leaf cells, extracted with wire resistance, already takes 69 s
+for five cycles, so the block's read and pattern runs should be measured
+with the same extraction before the count above is trusted.

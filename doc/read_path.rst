@@ -57,9 +57,9 @@ ffe6d48).
 ``tests/periphery.rs`` holds the pins to these places. A stack of the
 bitcell, the precharge cell and the sense cell, two columns wide with the
 second mirrored, and the RWL driver between two bitcells and its mirrored
-neighbours, were each put together by a KLayout script outside the
-repository and were clean in the DRC of the sign-off. Those scripts are not
-kept, and the tiler will place the cells for real.
+neighbours, were each put together by a script outside the repository and
+were clean in the DRC of the sign-off. Those scripts are not kept, and the
+tiler will place the cells for real.
 
 Widths are totals, drawn as the equal fingers given.
 

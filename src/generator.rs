@@ -85,6 +85,31 @@ macro_rules! ports {
     };
 }
 
+/// The Generator of a leaf cell whose module holds `NAME`, a `Port` enum from `ports!`, and
+/// `schematic::schematic` and `layout::draw`, each taking the cell's `params`.
+#[macro_export]
+macro_rules! leaf_generator {
+    ($cell:ty) => {
+        impl $crate::generator::Generator for $cell {
+            fn name(&self) -> String {
+                NAME.to_string()
+            }
+
+            fn ports(&self) -> Vec<String> {
+                Port::names()
+            }
+
+            fn schematic(&self, netlist: &mut $crate::netlist::Netlist) {
+                netlist.add(schematic::schematic(&self.params));
+            }
+
+            fn layout(&self, library: &mut $crate::layout::Library) -> Vec<$crate::layout::Pin> {
+                library.add(layout::draw(&self.params))
+            }
+        }
+    };
+}
+
 /// Every way in which a cell's schematic and layout disagree about its ports; empty when they agree.
 pub fn port_mismatches(ports: &[String], subckt: &Subckt, cell: &Cell, pins: &[Pin]) -> Vec<String> {
     let mut found = Vec::new();

@@ -3,10 +3,8 @@
 pub mod layout;
 mod schematic;
 
-use crate::generator::{Generator, ParamError};
-use crate::layout::{Library, Pin};
-use crate::netlist::Netlist;
-use crate::ports;
+use crate::generator::ParamError;
+use crate::{leaf_generator, ports};
 
 pub const NAME: &str = "regfile_bitcell";
 
@@ -61,23 +59,7 @@ impl Bitcell {
     }
 }
 
-impl Generator for Bitcell {
-    fn name(&self) -> String {
-        NAME.to_string()
-    }
-
-    fn ports(&self) -> Vec<String> {
-        Port::names()
-    }
-
-    fn schematic(&self, netlist: &mut Netlist) {
-        netlist.add(schematic::schematic(&self.params));
-    }
-
-    fn layout(&self, library: &mut Library) -> Vec<Pin> {
-        library.add(layout::draw(&self.params))
-    }
-}
+leaf_generator!(Bitcell);
 
 #[cfg(test)]
 mod tests {

@@ -3,12 +3,10 @@
 mod layout;
 mod schematic;
 
-use crate::generator::{Generator, ParamError, check_sizes};
-use crate::layout::{Library, Pin};
-use crate::netlist::Netlist;
-use crate::ports;
+use crate::generator::{ParamError, check_sizes};
 use crate::tech::MosKind::Plvt;
 use crate::tech::Size;
+use crate::{leaf_generator, ports};
 
 pub const NAME: &str = "regfile_precharge";
 
@@ -46,20 +44,4 @@ impl Precharge {
     }
 }
 
-impl Generator for Precharge {
-    fn name(&self) -> String {
-        NAME.to_string()
-    }
-
-    fn ports(&self) -> Vec<String> {
-        Port::names()
-    }
-
-    fn schematic(&self, netlist: &mut Netlist) {
-        netlist.add(schematic::schematic(&self.params));
-    }
-
-    fn layout(&self, library: &mut Library) -> Vec<Pin> {
-        library.add(layout::draw(&self.params))
-    }
-}
+leaf_generator!(Precharge);

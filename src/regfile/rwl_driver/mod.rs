@@ -3,12 +3,10 @@
 mod layout;
 mod schematic;
 
-use crate::generator::{Generator, ParamError, check_sizes};
-use crate::layout::{Library, Pin};
-use crate::netlist::Netlist;
-use crate::ports;
+use crate::generator::{ParamError, check_sizes};
 use crate::tech::MosKind::{Nlvt, Plvt};
 use crate::tech::Size;
+use crate::{leaf_generator, ports};
 
 pub const NAME: &str = "regfile_rwl_driver";
 
@@ -56,20 +54,4 @@ impl RwlDriver {
     }
 }
 
-impl Generator for RwlDriver {
-    fn name(&self) -> String {
-        NAME.to_string()
-    }
-
-    fn ports(&self) -> Vec<String> {
-        Port::names()
-    }
-
-    fn schematic(&self, netlist: &mut Netlist) {
-        netlist.add(schematic::schematic(&self.params));
-    }
-
-    fn layout(&self, library: &mut Library) -> Vec<Pin> {
-        library.add(layout::draw(&self.params))
-    }
-}
+leaf_generator!(RwlDriver);

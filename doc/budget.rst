@@ -5,8 +5,9 @@ Every mismatch sample is its own ngspice run, so the sign-off's time grows
 with the number of runs, and each run pays for loading the models first. The
 figures below were measured with one ngspice thread per run on an 8-core
 Xeon at 2.0 GHz, the model loads and the hold sample on the landing of the
-bitcell, and the rest again once the read-path cells and their benches had
-joined the sign-off. Runs limited to two cores used ``taskset -c 0,1``.
+bitcell, the rest again once the read-path cells and their benches had
+joined the sign-off, and the decode figures and the whole run once the
+write and address cells had. Runs limited to two cores used ``taskset -c 0,1``.
 
 Measured figures
 ----------------
@@ -33,9 +34,14 @@ Measured figures
      - 69 s, one run
      - ``signoff sim signoff/regfile.toml read_path --corner ss_hot --at
        cells_drawn=1 -j 1``, wall time
-   * - ``signoff run signoff/regfile.toml``, 50 hold samples, one read path
-       and ten keeper runs, six cells
-     - 75 s (8 cores)
+   * - One decode transient (two cycles of the decode path of both ports
+       and one bit column, extracted cells, at ``ss_hot``)
+     - 49 s, one run
+     - ``signoff sim signoff/regfile.toml decode --corner ss_hot --at
+       cells_drawn=1 -j 1``, wall time
+   * - ``signoff run signoff/regfile.toml``, 50 hold samples, one read path,
+       ten keeper runs, two decode runs and 33 boundary runs, fifteen cells
+     - 14 min (8 cores)
      - wall time of the whole run
    * - ``.ci/run`` on a clean clone with an empty HOME, with format and
        lint checks
@@ -78,14 +84,28 @@ Runs per sign-off
    * - leakage
      - not built
      - 1
+   * - decode (``decode_rise_margin``, ``decode_fall_margin``,
+       ``decode_errors``)
+     - 2 (``ss_hot``, ``ff_cold``)
+     - 2
+   * - published times (``published_times_hold``,
+       ``published_times_are_boundaries``)
+     - 33 (19 at ``ss_hot``, which sets five figures, and 14 at
+       ``ff_cold``)
+     - the same
 
-The benches ``fo4`` and ``min_high`` carry no row, so the sign-off does not
-run them. They are run with ``signoff sim`` for the figures in Read path,
-and ``min_high`` takes 10 transients of the read path.
+The benches ``fo4``, ``min_high`` and ``boundaries_search`` carry no row,
+so the sign-off does not run them. They are run with ``signoff sim`` for the
+figures in Read path and Register file, Timing figures. ``min_high`` takes
+10 transients of the read path, and ``boundaries_search`` about 120 of the
+decode bench at each corner (six searches of about ten steps, each in two
+orders).
 
-A pattern transient is budgeted at 2 minutes of one core. With 16 pattern
-runs, 5 read runs and the faults' copies, the sign-off of the 8x8 block is
-expected near 20 minutes on two cores, which leaves room in the 60 minutes
+The boundary check runs its 19 transients at ``ss_hot`` one after the
+other, about 14 minutes of one core, and it is now the longest bench of the
+sign-off. A pattern transient is budgeted at 2 minutes of one core. With 16
+pattern runs, 5 read runs, the boundary check and the faults' copies, the
+sign-off of the 8x8 block is expected near 35 minutes on two cores, which leaves room in the 60 minutes
 for the 4-word and 16-word blocks only if the measured pattern time holds.
 The first pattern run is to be measured before that is decided. The read
 path of the leaf cells, extracted with wire resistance, already takes 69 s

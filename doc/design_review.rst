@@ -166,7 +166,9 @@ Findings
        ``tt``, printed on every sign-off. Not built yet. The idle leakage of
        the extracted bitcell alone is given per corner in the Results of
        regfile_bitcell. It is highest at fs, where the off lvt pull-up leaks
-       most.
+       most. Every PMOS of the write and address cells that is off while
+       CLK is low, for any input, is 1 um long, and ``tests/periphery.rs``
+       holds the schematics to that (Write and address path).
    * - R9
      - In the kit's combined models the corner named sf gives 107 uA for a
        0.42/0.15 lvt NMOS against 86 uA at tt, and fs gives 65 uA, the
@@ -194,7 +196,10 @@ Findings
        the late one. The datasheet and the Liberty publish a hold time.
      - Our own row ``late_address_capture``, a pattern run with WE, WADDR,
        WDATA and RADDR changed at the published hold time after the rising
-       edge, at ``ss_hot`` and ``ff_cold``. Not built yet.
+       edge, at ``ss_hot`` and ``ff_cold``. Not built yet. The latches and
+       the late clock are drawn, the decode bench holds both edge margins
+       and the published hold time in every sign-off (Write and address
+       path), and the hold time is in Register file, Timing figures.
    * - C2
      - No minimum CLK low time or decode setup time is published. With a
        1 ns low phase at ss and 85 C, the latches open late on the later tap
@@ -207,7 +212,9 @@ Findings
        the read bitlines precharge fully.
      - Our own row ``short_low_phase``, a pattern run with CLK low for the
        published minimum time and every input at its setup time, at
-       ``ss_hot`` and ``ff_cold``. Not built yet.
+       ``ss_hot`` and ``ff_cold``. Not built yet. The minimum low time and
+       the setup times are published (Register file, Timing figures) and
+       held to the decode bench in every sign-off.
    * - C3
      - The kT/C noise sampled on Cs and Cf at 0.5 pF, taken at three sigma
        and 85 C, does not fit beside the other lines of the R7 budget (the
@@ -237,6 +244,7 @@ Cases C1 to C4 were entered from a second reading of the architecture and
 the specification, and nothing was simulated for them. The parts they concern
 are not built, so each case stays on the pending list until its part is built
 and simulated. C1 and C2 are held as the register file's rows
-``late_address_capture`` and ``short_low_phase`` until its periphery and the
-pattern bench exist, and C3 and C4 are held under the residue stage
-(``residue:*``).
+``late_address_capture`` and ``short_low_phase`` until the 8x8 block and its
+pattern bench exist. The periphery that answers them is drawn, and its
+decode bench times both edges (Write and address path). C3 and C4 are held
+under the residue stage (``residue:*``).

@@ -109,7 +109,7 @@ Widths are totals, drawn as the equal fingers given.
 
 The stages were sized by logical effort from the FO4 figure below and then
 on the schematic read bench. Both stages of the clock buffer are at the
-limits of a row cell, because CK carries about 130 fF and CKB about 105 fF.
+limits of a row cell, because CK carries about 200 fF and CKB about 145 fF.
 The NAND has wide series NMOS so that its falling edge, which raises RWL, is
 fast. The trials below were runs of the schematic read bench at ss and
 85 C with one Default size changed at a time, and they are not kept.
@@ -193,13 +193,14 @@ regfile_bitcell``).
      - Capacitor
      - Origin
    * - CK
-     - 42 fF
-     - 8 write wordline NANDs with 0.84 um N and 0.42 um P on CK (12.5 fF),
-       7 address latches (8 fF), their late-tap inverter (4 fF) and 8 data
-       flops as two minimum latches each (18 fF)
+     - 113 fF
+     - The gates of the write and address cells on CK, from their
+       schematics: 8 WWL drivers (36 fF), 7 address latches (15 fF) and 8
+       data flops (62 fF), with 4.9 fF per um for the PMOS at L = 1 um
    * - CKB
-     - 42 fF
-     - The same latches (13 fF) and flops (29 fF)
+     - 97 fF
+     - The same on CKB: the address latches (20 fF), the late clock
+       (15 fF) and the data flops (62 fF)
    * - CK
      - 22 fF
      - 96 um of wire: 8 rows of 2.845 um, 8 columns of 3.96 um twice (the
@@ -242,60 +243,60 @@ extracted figure to 4 ns.
      - Figure of the run
    * - Clock buffer (CLK to CK)
      - 2
-     - 452.5 ps
-     - 700.2 ps
+     - 650.4 ps
+     - 945.6 ps
      - ``clk_ck_ps``
    * - NAND and RWL driver (CK to RWL)
      - 2
-     - 219.2 ps
-     - 363.3 ps
+     - 256.8 ps
+     - 417.4 ps
      - ``ck_rwl_ps``
    * - Read stack and sense inverter (RWL to SO), the bitline time
      - 1 and the bitline
-     - 352.4 ps
-     - 449.3 ps
+     - 352.3 ps
+     - 449.7 ps
      - ``rwl_so_ps``, ``bitline_ps``
    * - Clocked inverter into the latch (SO to LATCH)
      - 1
-     - 119.9 ps
-     - 173.6 ps
+     - 121.2 ps
+     - 175.4 ps
      - ``so_latch_ps``
    * - RDATA driver into 20 fF (LATCH to RDATA)
      - 1
-     - 124.9 ps
-     - 171.6 ps
+     - 125.6 ps
+     - 172.3 ps
      - ``latch_rdata_rise_ps``
    * - Read access of a 1 (CLK to RDATA)
      - 7 and the bitline
-     - 1.269 ns
-     - 1.857 ns
+     - 1.506 ns
+     - 2.160 ns
      - ``access_ns``
    * - Read access of a 0
      - 
-     - 0.684 ns
-     - 0.975 ns
+     - 0.761 ns
+     - 1.073 ns
      - ``access_fall_ns``
 
 Each stage is the worst over bits and cycles, and every column is alike, so
 the stages add up to the access. The architecture counted 9 gate delays and
 2.4 ns. The drawn path has 7 gates and the bitline, and on extracted cells
-it takes 1.86 ns, 2.14 ns inside the limit. The clock buffer and the bitline
-take 1.15 ns of it. A read of a 0 only moves the latch, which CKB opens
-before CK rises, and RDATA falls 335.7 ps after LATCH.
+it takes 2.16 ns, 1.84 ns inside the limit. The clock buffer and the bitline
+take 1.40 ns of it. A read of a 0 only moves the latch, which CKB opens
+before CK rises, and RDATA falls 338.0 ps after LATCH.
 
 A 1 read after a 1 is no slower, but RDATA is not steady meanwhile. The
 latch opens onto the precharged bitline at the rising edge, so LATCH rises
 and RDATA falls to 0 V until the bitline discharges, and RDATA then rises
 again with the same timing as a 1 read after a 0. The largest excursion of
-RDATA from the level it holds is 1.221 V on extracted cells (``glitch_v``).
+RDATA from the level it holds is 1.220 V on extracted cells (``glitch_v``).
 RDATA is only specified from the read access time, so this is allowed, but
 the datasheet must say so, and a user must not take RDATA as a level
 between the rising edge and the read access time.
 
-The slowest edges on the path are CK rising (763.2 ps from 10 % to 90 %,
-extracted) and LATCH rising for a read of a 0 (740.0 ps), through two PMOS
-in series. After CLK falls, RWL reaches 50 % in 1.61 ns and every discharged
-RBL is back at 90 % of VDD in 1.89 ns (``rwl_fall_ps``, ``precharge_ps``).
+The slowest edges on the path are CK rising (1062.1 ps from 10 % to 90 %,
+extracted) and LATCH rising for a read of a 0 (752.0 ps), through two PMOS
+in series. After CLK falls, RWL reaches 50 % in 1.96 ns and every discharged
+RBL is back at 90 % of VDD in 2.25 ns (``rwl_fall_ps``, ``precharge_ps``).
 The second figure is a floor for the minimum CLK low time, which the pattern
 bench is to set.
 
@@ -308,19 +309,19 @@ The same extracted run at the other corners gives the figures below.
      - Read access
      - Bitline time
    * - ss, 85 C
-     - 1.857 ns
-     - 449.3 ps
+     - 2.160 ns
+     - 449.7 ps
    * - fs, 27 C
-     - 1.566 ns
-     - 377.8 ps
+     - 1.808 ns
+     - 379.8 ps
    * - sf, 27 C
-     - 1.478 ns
-     - 325.9 ps
+     - 1.731 ns
+     - 325.6 ps
    * - tt, 27 C
-     - 1.460 ns
-     - 338.0 ps
+     - 1.698 ns
+     - 338.3 ps
    * - ff, -40 C
-     - 1.143 ns
+     - 1.329 ns
      - 251.3 ps
 
 The bitline time will carry its own row once the 8x8 block is extracted, at
@@ -383,10 +384,10 @@ twice the current. We kept L = 1 um.
 Minimum CLK high time
 ---------------------
 
-The read needs CLK high for at least 1.095 ns at ss and 85 C on the
+The read needs CLK high for at least 1.225 ns at ss and 85 C on the
 extracted cells, with a resolution of 14.5 ps, from ``signoff sim
 signoff/regfile.toml min_high --corner ss_hot --at cells_drawn=1 -j 1``
-(10 transients). On the schematics it is 0.734 ns (``--schematic --at
+(10 transients). On the schematics it is 0.849 ns (``--schematic --at
 cells_drawn=0``). High times are measured between the 50 % points of CLK,
 with a 3 ns low phase. The datasheet of the block takes this figure again on
 the extracted 8x8 block and publishes it with margin, because it rests on
@@ -409,18 +410,19 @@ effort of 2.73 for the falling edge and 2.29 for the rising one. Taking the
 parasitic delay of an inverter as one unit, FO4 is 5 units, so one unit is
 46.6 ps falling and 52.9 ps rising at ss and 85 C. The hand delays are then
 46.6 x 3.73 = 174 ps falling and 52.9 x 3.29 = 174 ps rising. The schematic
-read bench gives 214.8 ps and 124.9 ps from LATCH to RDATA, whose average,
-170 ps, is within 3 % of the hand figure. The two edges differ because of
-their inputs. LATCH falls through the wide clocked-inverter NMOS in 124.6 ps
-(10 % to 90 %) and rises through two series PMOS in 526.6 ps, much slower
+read bench gives 216.2 ps and 125.6 ps from LATCH to RDATA, whose average,
+171 ps, is within 2 % of the hand figure. The two edges differ because of
+their inputs. LATCH falls through the wide clocked-inverter NMOS in 127.0 ps
+(10 % to 90 %) and rises through two series PMOS in 534.2 ps, much slower
 than the edges of an FO4 chain.
 
 Open points
 -----------
 
-* The CK load of the cells not built yet and the wire between cells are
-  estimates, so the read access, the bitline time and the minimum high time
-  must be taken again on the extracted block.
+* The CK and CKB loads of the write and address cells come from their
+  schematics and the wire between cells is an estimate, so the read access,
+  the bitline time and the minimum high time must be taken again on the
+  extracted block.
 * Each inverter of the clock buffer and the RWL driver takes its gate from
   one poly contact at the end of a bar over all fingers. Wire resistance in
   the four cells, those bars among it, costs about 0.15 ns at ss and 85 C
@@ -429,6 +431,6 @@ Open points
 * CK rises slowly, with the clock buffer at the limits of a row cell. A
   lighter clock tree (for example, a local buffer for the data flops) would
   speed up the whole path.
-* RWL falls 1.61 ns after CLK on extracted cells at ss and 85 C. The address
-  latches must not open before that, which the pattern bench is to check
-  with the real latches.
+* RWL falls 1.96 ns after CLK on extracted cells at ss and 85 C. The
+  address latches open later than that on the late clock tap, and the
+  decode bench holds the margin (Write and address path).

@@ -7,6 +7,7 @@ use clap::{Parser, Subcommand};
 use doorport_tiler::layout::Library;
 use doorport_tiler::netlist::Netlist;
 use doorport_tiler::output::write_all_atomic;
+use doorport_tiler::primitives::guard_ring;
 use doorport_tiler::regfile::{self, MAX_WORDS, MIN_WORDS};
 
 const USAGE: &str = "doorport-tiler regfile --words <N> --out <DIR>";
@@ -43,7 +44,7 @@ fn build() -> Vec<(PathBuf, Vec<u8>)> {
     let mut netlist = Netlist::default();
     let mut gds = Vec::new();
     let mut spice = Vec::new();
-    for cell in regfile::cells() {
+    for cell in regfile::cells().into_iter().chain(guard_ring::example_cells()) {
         let name = cell.name();
         cell.layout(&mut library);
         cell.schematic(&mut netlist);

@@ -7,19 +7,37 @@ use common::Scratch;
 
 const BINARY: &str = env!("CARGO_BIN_EXE_doorport-tiler");
 
-const EXPECTED: [&str; 12] = [
+const EXPECTED: [&str; 30] = [
+    "gds/guard_ring_empty.gds",
+    "gds/guard_ring_nfet.gds",
+    "gds/regfile_address_latch.gds",
     "gds/regfile_bitcell.gds",
     "gds/regfile_bitcell_3x3.gds",
     "gds/regfile_clock_buffer.gds",
+    "gds/regfile_data_flop.gds",
+    "gds/regfile_late_clock.gds",
     "gds/regfile_precharge.gds",
+    "gds/regfile_predecoder.gds",
+    "gds/regfile_row_decoder.gds",
     "gds/regfile_rwl_driver.gds",
     "gds/regfile_sense.gds",
+    "gds/regfile_write_driver.gds",
+    "gds/regfile_wwl_driver.gds",
+    "spice/guard_ring_empty.spice",
+    "spice/guard_ring_nfet.spice",
+    "spice/regfile_address_latch.spice",
     "spice/regfile_bitcell.spice",
     "spice/regfile_bitcell_3x3.spice",
     "spice/regfile_clock_buffer.spice",
+    "spice/regfile_data_flop.spice",
+    "spice/regfile_late_clock.spice",
     "spice/regfile_precharge.spice",
+    "spice/regfile_predecoder.spice",
+    "spice/regfile_row_decoder.spice",
     "spice/regfile_rwl_driver.spice",
     "spice/regfile_sense.spice",
+    "spice/regfile_write_driver.spice",
+    "spice/regfile_wwl_driver.spice",
 ];
 
 fn run(args: &[&str]) -> Output {

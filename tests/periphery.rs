@@ -170,3 +170,92 @@ fn constructors_refuse_devices_under_the_model() {
         assert!(error.reason.contains("pfet_01v8_lvt is 150 nm long"), "{error}");
     }
 }
+
+#[test]
+fn pmos_off_when_idle_outside_the_read_path_are_long() {
+    use doorport_tiler::netlist::Netlist;
+    use doorport_tiler::regfile::{
+        address_latch, data_flop, late_clock, predecoder, row_decoder, write_driver, wwl_driver,
+    };
+    use doorport_tiler::tech::MosKind;
+
+    // Nets low whatever the inputs hold while CLK is low: a PMOS gated by one of them is on when idle.
+    let cells: [(Box<dyn Generator>, &[&str]); 7] = [
+        (Box::new(late_clock::LateClock::default()), &["DELAY", "CKL"]),
+        (Box::new(address_latch::AddressLatch::default()), &["CK", "CKL"]),
+        (Box::new(predecoder::Predecoder::default()), &[]),
+        (Box::new(row_decoder::RowDecoder::default()), &[]),
+        (Box::new(wwl_driver::WwlDriver::default()), &["CK"]),
+        (Box::new(data_flop::DataFlop::default()), &["CK"]),
+        (Box::new(write_driver::WriteDriver::default()), &[]),
+    ];
+    for (generator, low_when_idle) in cells {
+        let mut netlist = Netlist::default();
+        generator.schematic(&mut netlist);
+        let subckt = netlist.subckt(&generator.name()).unwrap();
+        for device in subckt.devices.iter().filter(|d| d.kind == MosKind::Plvt) {
+            if !low_when_idle.contains(&device.gate.as_str()) {
+                assert_eq!(device.length, 1000, "{} {} is off when idle", subckt.name, device.name);
+            }
+        }
+    }
+}
+
+#[test]
+fn wwl_meets_the_bitcell_track_at_the_right_edge() {
+    use doorport_tiler::regfile::wwl_driver::WwlDriver;
+
+    let (cell, pins) = drawn(&WwlDriver::default());
+    let track = bitcell_pin("WWL").rect;
+    let wwl = pin(&pins, "WWL");
+    assert_eq!(wwl.layer, Layer::Met1);
+    assert_eq!((wwl.rect.y0, wwl.rect.y1), (track.y0, track.y1));
+    assert_eq!(wwl.rect.x1, outline(&cell).x1);
+    assert_eq!(outline(&cell).y1, bitcell_pin("VDD").rect.y1);
+    assert_rail(&cell, &pins, "VSS", false);
+    assert_rail(&cell, &pins, "VDD", true);
+
+    let ck = pin(&pins, "CK");
+    assert_eq!(ck.layer, Layer::Met2);
+    assert_eq!((ck.rect.y0, ck.rect.y1), (0, outline(&cell).y1));
+}
+
+#[test]
+fn write_column_stacks_over_the_array() {
+    use doorport_tiler::regfile::data_flop::DataFlop;
+    use doorport_tiler::regfile::write_driver::WriteDriver;
+
+    let column = bitcell_pin("VDD").rect.x1;
+    let (driver, driver_pins) = drawn(&WriteDriver::default());
+    let (flop, flop_pins) = drawn(&DataFlop::default());
+    assert_eq!(outline(&driver).x1, column);
+    assert_eq!(outline(&flop).x1, column);
+
+    // VSS meets the top row's VSS rail, VDD is shared between driver and flop
+    assert_rail(&driver, &driver_pins, "VSS", false);
+    assert_rail(&driver, &driver_pins, "VDD", true);
+    assert_rail(&flop, &flop_pins, "VDD", false);
+    assert_rail(&flop, &flop_pins, "VSS", true);
+
+    // bitlines straight up from the array
+    for net in ["WBL", "WBLB"] {
+        let line = pin(&driver_pins, net);
+        let track = bitcell_pin(net).rect;
+        assert_eq!(line.layer, Layer::Met2);
+        assert_eq!((line.rect.x0, line.rect.x1, line.rect.y0), (track.x0, track.x1, 0), "{net}");
+    }
+
+    // the flop's Q meets the driver's D, and WDATA enters the flop from above
+    let d = pin(&driver_pins, "D");
+    let q = pin(&flop_pins, "Q");
+    assert_eq!((d.rect.x0, d.rect.x1, d.rect.y1), (q.rect.x0, q.rect.x1, outline(&driver).y1));
+    assert_eq!(q.rect.y0, 0);
+    let data = pin(&flop_pins, "D");
+    assert_eq!((data.rect.x0, data.rect.x1, data.rect.y1), (q.rect.x0, q.rect.x1, outline(&flop).y1));
+
+    for net in ["CK", "CKB"] {
+        let line = pin(&flop_pins, net);
+        assert_eq!(line.layer, Layer::Met1);
+        assert_eq!((line.rect.x0, line.rect.x1), (0, column), "{net}");
+    }
+}

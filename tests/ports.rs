@@ -1,11 +1,12 @@
 use doorport_tiler::generator::port_mismatches;
 use doorport_tiler::layout::Library;
 use doorport_tiler::netlist::Netlist;
+use doorport_tiler::primitives::guard_ring;
 use doorport_tiler::regfile;
 
 #[test]
 fn every_cell_pins_its_schematic_ports() {
-    let cells = regfile::cells();
+    let cells: Vec<_> = regfile::cells().into_iter().chain(guard_ring::example_cells()).collect();
     assert!(!cells.is_empty());
     for cell in cells {
         let name = cell.name();

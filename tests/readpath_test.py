@@ -22,38 +22,11 @@ readpath = importlib.import_module("readpath")
 spec = importlib.util.spec_from_file_location("minimum_high", SEARCH)
 minimum_high = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(minimum_high)
+sys.path.insert(0, str(ROOT / "tests"))
+from pwl import EDGE, VDD, Signal  # noqa: E402
 
-VDD = 1.2
 NS = 1e-9
 PS = 1e-12
-EDGE = 50 * PS
-
-
-class Signal:
-    """A piecewise-linear waveform whose moves cross half VDD at the given times, EDGE wide."""
-
-    def __init__(self, level):
-        self.points = [(0.0, level)]
-
-    def move(self, at, level, width=EDGE):
-        before = self.points[-1][1]
-        if level == before:
-            return self
-        # a move that stops short of a rail still crosses half VDD at the given time
-        start = at - width * (VDD / 2 - before) / (level - before)
-        if start <= self.points[-1][0]:
-            raise ValueError("moves overlap")
-        self.points += [(start, before), (start + width * abs(level - before) / VDD, level)]
-        return self
-
-    def __call__(self, time):
-        points = self.points
-        if time <= points[0][0]:
-            return points[0][1]
-        for (t0, v0), (t1, v1) in zip(points, points[1:]):
-            if t0 <= time <= t1:
-                return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-        return points[-1][1]
 
 
 class Read:

@@ -2,10 +2,11 @@
 
 use crate::geometry::{Coord, Point, Rect};
 use crate::layout::Cell;
-use crate::primitives::contact::{Direction, mcon};
+use crate::primitives::contact::{Direction, mcon, poly_contact};
+use crate::primitives::mos::{Stack, StackLayout, finger_steps, fingers};
 use crate::primitives::tap::{Tap, TapKind, implant, tap};
-use crate::tech::Layer;
 use crate::tech::rules::*;
+use crate::tech::{Layer, MosKind, Size};
 
 pub const HEIGHT: Coord = super::bitcell::layout::HEIGHT;
 
@@ -79,4 +80,87 @@ pub fn tap_implants(cell: &mut Cell, taps: &[Tap; 2]) -> Coord {
         cell.rect(implant(t.kind), to_edge);
     }
     column
+}
+
+/// Both strips of an inverter and its gate contact, as the row cells draw them.
+pub struct Inverter {
+    pub contact: Point,
+    pub n: StackLayout,
+    pub p: StackLayout,
+}
+
+impl Inverter {
+    pub fn right(&self) -> Coord {
+        self.n.diff.x1.max(self.p.diff.x1)
+    }
+
+    /// Every other contact of both strips, starting from the second.
+    pub fn drains(&self) -> Vec<Rect> {
+        let n = self.n.contacts.iter().skip(1).step_by(2);
+        let p = self.p.contacts.iter().skip(1).step_by(2);
+        n.chain(p).copied().collect()
+    }
+}
+
+/// LVTN and the n-well over the whole cell, the left taps' implants, and the device implants right of them,
+/// all out to the edges.
+pub fn wells_and_implants(cell: &mut Cell, taps: &[Tap; 2], width: Coord) {
+    cell.rect(Layer::Lvtn, Rect::new(0, 0, width, HEIGHT));
+    cell.rect(Layer::Nwell, Rect::new(0, NWELL_Y, width, HEIGHT));
+    let column = tap_implants(cell, taps);
+    cell.rect(Layer::Nsdm, Rect::new(column, 0, width, NWELL_Y));
+    cell.rect(Layer::Psdm, Rect::new(column, NWELL_Y, width, HEIGHT));
+}
+
+/// A strip of equal fingers, nmos from the bottom and pmos down from the top.
+pub fn strip(cell: &mut Cell, kind: MosKind, size: Size, most: Coord, x0: Coord) -> StackLayout {
+    let (count, finger) = fingers(kind, size.width, most);
+    let y0 = match kind {
+        MosKind::Nlvt => NMOS_Y,
+        MosKind::Plvt => PMOS_TOP - finger,
+    };
+    Stack::new(kind, finger, &finger_steps(count, size.length)).draw(cell, x0, y0)
+}
+
+/// Both strips of an inverter right of its gate contact at `contact_x`.
+pub fn place_inverter(cell: &mut Cell, n: Size, p: Size, contact_x: Coord) -> Inverter {
+    let x0 = contact_x + LICON / 2 + POLY_LICON_PDIFF_SPACE;
+    Inverter {
+        contact: Point::new(contact_x, GATE_CONTACT_Y),
+        n: strip(cell, MosKind::Nlvt, n, N_MOST, x0),
+        p: strip(cell, MosKind::Plvt, p, P_MOST, x0),
+    }
+}
+
+/// Gate contact at the left end of a poly bar that every finger hangs from.
+pub fn gate_poly(cell: &mut Cell, inverter: &Inverter) {
+    poly_contact(cell, inverter.contact, Direction::Horizontal);
+    let gates = inverter.n.gates.iter().chain(&inverter.p.gates);
+    let right = gates.map(|gate| gate.x1).max().unwrap();
+    cell.rect(Layer::Poly, Rect::new(inverter.contact.x, BAR.0, right, BAR.1));
+    for gate in &inverter.n.gates {
+        cell.rect(Layer::Poly, Rect::new(gate.x0, gate.y1 - POLY_WIDTH, gate.x1, BAR.1));
+    }
+    for gate in &inverter.p.gates {
+        cell.rect(Layer::Poly, Rect::new(gate.x0, BAR.0, gate.x1, gate.y0 + POLY_WIDTH));
+    }
+}
+
+/// Drains down and up to one li track between the strips, out to `right`. Returns the drain columns.
+pub fn output(cell: &mut Cell, inverter: &Inverter, right: Coord, net: &str) -> Vec<Coord> {
+    let track = (GATE_CONTACT_Y - LICON / 2, GATE_CONTACT_Y + LICON / 2);
+    for contact in inverter.n.contacts.iter().skip(1).step_by(2) {
+        cell.rect(Layer::Li, Rect::new(contact.x0, contact.y0 - LI_LICON_ENCLOSURE_ONE, contact.x1, track.1));
+    }
+    for contact in inverter.p.contacts.iter().skip(1).step_by(2) {
+        cell.rect(Layer::Li, Rect::new(contact.x0, track.0, contact.x1, contact.y1 + LI_LICON_ENCLOSURE_ONE));
+    }
+    let drains = inverter.drains();
+    let left = drains.iter().map(|c| c.x0).min().unwrap();
+    let li = Rect::new(left, track.0, right, track.1);
+    cell.rect(Layer::Li, li);
+    cell.label(Layer::LiLabel, net, li.center());
+    let mut columns: Vec<Coord> = drains.iter().map(|c| c.center().x).collect();
+    columns.sort();
+    columns
 }

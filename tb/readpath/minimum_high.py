@@ -4,12 +4,13 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from readpath import WORDS, WaveError, Waves, clock_edges  # noqa: E402
+from runs import RunError, ngspice, sign_off_deck  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "read_path.sp"
 
@@ -20,7 +21,7 @@ ROWS = [1, 0, 0, 1, 1]
 BAND = 0.1
 
 
-class SearchError(Exception):
+class SearchError(RunError):
     pass
 
 
@@ -64,26 +65,13 @@ def deck_text(template, high):
     text, count = re.subn(r"(?m)^(\.param\s+thigh\s*=\s*)\S+", rf"\g<1>{high:.6g}", template)
     if count != 1:
         raise SearchError(f"{DECK.name}: expected one '.param thigh=' line, found {count}")
-    lines = text.split("\n")
-    title, body = lines[0], "\n".join(lines[1:])
-    if ".control" not in body:
-        raise SearchError(f"{DECK.name}: no .control block")
-    # One thread, as the sign-off runs its own decks.
-    body = body.replace(".control", ".control\nset num_threads=1", 1)
-    return "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}", body])
+    return sign_off_deck(text, DECK.name)
 
 
 def trial(template, high, folder, vdd):
     """Failures of one run with the given high time in ns."""
     run = folder / f"high_{high:.4f}"
-    run.mkdir(parents=True, exist_ok=True)
-    (run / "run.sp").write_text(deck_text(template, high))
-    with open(run / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
-    text = (run / "run.log").read_text()
-    errors = re.findall(r"(?m)^Error.*$", text)
-    if done.returncode or errors:
-        raise SearchError(f"ngspice failed at {high:.4f} ns high: {errors[0] if errors else f'exit {done.returncode}'}; see {run}/run.log")
+    ngspice(run, deck_text(template, high), f"at {high:.4f} ns high")
     return failures(Waves(run / "readpath.txt"), vdd)
 
 
@@ -130,7 +118,7 @@ def main(argv=None):
 
     try:
         shortest, step = search(check, args.low, args.high, args.steps)
-    except (SearchError, WaveError) as error:
+    except (RunError, WaveError) as error:
         print(f"minimum_high: {error}", file=sys.stderr)
         return 1
     for high, found in sorted(runs):

@@ -138,15 +138,15 @@ crdata5 rdata5 0 20f
 crdata6 rdata6 0 20f
 crdata7 rdata7 0 20f
 
-* loads not drawn yet, from the extracted tile and gate capacitance at ss and 85 C
-* Gate capacitance is about 1.0 fF/um for nfet_01v8_lvt at L = 0.15 and 1.7 fF/um for pfet_01v8_lvt at L = 0.35.
-* Wire is taken at 0.23 fF/um, the RWL of the extracted tile (0.92 fF over 3.96 um).
+* loads of the cells outside the read path, from the extracted tile and gate capacitance at ss and 85 C
+* Gate capacitance is about 1.0 fF/um for nfet_01v8_lvt at L = 0.15, 1.7 fF/um for pfet_01v8_lvt at L = 0.35
+* and 4.9 fF/um at L = 1. Wire is taken at 0.23 fF/um, the RWL of the extracted tile (0.92 fF over 3.96 um).
 
-* CK and CKB gates, about 42 fF each: 8 write wordline NANDs with 0.84 um N and 0.42 um P on CK
-* (12.5 fF), 7 address latches and their late-tap inverter (8 fF on CK, 13 fF on CKB, 4 fF), and
-* 8 data flops as two minimum latches each (18 fF on CK, 29 fF on CKB)
-cck_gates ck 0 42f
-cckb_gates ckb 0 42f
+* CK and CKB gates of the write and address cells, from their schematics: on CK 8 WWL drivers (36 fF),
+* 7 address latches (15 fF) and 8 data flops (62 fF); on CKB the latches (20 fF), the late clock (15 fF)
+* and the flops (62 fF)
+cck_gates ck 0 113f
+cckb_gates ckb 0 97f
 * CK wire down 8 rows (22.8 um), across 8 columns twice for the sense row and the flop row (63.4 um)
 * and 10 um to the address latches
 cck_wire ck 0 22f

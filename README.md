@@ -43,8 +43,15 @@ which holds every row of the specification not met yet and every part not built 
 | `regfile_rwl_driver` | NAND of SEL and CK and the RWL driver, at the row pitch; clean in DRC, LVS and extraction |
 | `regfile_precharge` | RBL precharge and keeper, at the column pitch; clean in DRC, LVS and extraction |
 | `regfile_sense` | sense inverter, output latch and RDATA driver, at the column pitch; clean in DRC, LVS and extraction |
-| write path and address cells, `regfile_8x8`, residue stage | not built yet, see `signoff/pending` |
+| `regfile_late_clock` | CKL and CKLB, the late clock tap of the address latches; clean in DRC, LVS and extraction |
+| `regfile_address_latch` | latch for WE, WADDR and RADDR, open only while CK and CKL are low; clean in DRC, LVS and extraction |
+| `regfile_predecoder`, `regfile_row_decoder` | AND3 and AND2 decode gates at the row pitch; clean in DRC, LVS and extraction |
+| `regfile_wwl_driver` | NAND of SEL and CK and the WWL driver, at the row pitch; clean in DRC, LVS and extraction |
+| `regfile_data_flop`, `regfile_write_driver` | rising-edge WDATA flop and the WBL and WBLB driver, at the column pitch; clean in DRC, LVS and extraction |
+| `guard_ring_empty`, `guard_ring_nfet` | the guard ring primitive around an empty box and around one nfet; clean in DRC (the empty ring has no LVS, see `signoff/pending`) |
+| `regfile_8x8`, residue stage | not built yet, see `signoff/pending` |
 
-Design notes are in `doc/`: the bitcell (`doc/bitcell.rst`), the register file's operation and clocking rules
-(`doc/regfile.rst`), the read path and its budget (`doc/read_path.rst`), the residue stage's rules (`doc/residue.rst`), the run and time budget (`doc/budget.rst`)
-and the design review table (`doc/design_review.rst`).
+Design notes are in `doc/`: the bitcell (`doc/bitcell.rst`), the register file's operation, clocking rules and
+timing figures (`doc/regfile.rst`), the read path and its budget (`doc/read_path.rst`), the write and address
+path (`doc/write_path.rst`), the guard ring (`doc/guard_ring.rst`), the residue stage's rules (`doc/residue.rst`),
+the run and time budget (`doc/budget.rst`) and the design review table (`doc/design_review.rst`).

@@ -416,17 +416,24 @@ fn wells_and_implants(cell: &mut Cell, taps: &[Tap; 2], width: Coord) {
 pub(super) mod checks {
     use super::*;
 
-    pub(in crate::regfile) fn outline_bounds_every_shape(cell: &Cell) {
+    /// Every check of a drawn gate that holds at any size.
+    pub(in crate::regfile) fn drawn_gate(gate: &AndGate) {
+        let cell = gate.draw();
+        let inputs: Vec<&str> = gate.inputs.iter().map(|input| input.net).collect();
+        outline_bounds_every_shape(&cell);
+        pins_are_short_met2_lines(&cell, &inputs, gate.output);
+        shapes_keep_off_the_side_edges(&cell);
+        the_inverter_pmos_continues_past_the_shared_vdd_contact(gate);
+        the_first_island_rises_to_an_output_pmos_contact(gate);
+    }
+
+    fn outline_bounds_every_shape(cell: &Cell) {
         let outline = cell.outline.unwrap();
         assert_eq!((outline.x0, outline.y0, outline.y1), (0, 0, HEIGHT));
         assert!(cell.shapes.iter().all(|shape| outline.contains(&shape.rect)));
     }
 
-    pub(in crate::regfile) fn pins_are_short_met2_lines(
-        cell: &Cell,
-        inputs: &[impl AsRef<str>],
-        output: impl AsRef<str>,
-    ) {
+    fn pins_are_short_met2_lines(cell: &Cell, inputs: &[impl AsRef<str>], output: impl AsRef<str>) {
         let width = cell.outline.unwrap().x1;
         let pin = |net: &str| cell.pins.iter().find(|pin| pin.net == net).unwrap_or_else(|| panic!("no pin {net}"));
         for net in inputs.iter().map(AsRef::as_ref).chain([output.as_ref()]) {
@@ -441,7 +448,7 @@ pub(super) mod checks {
         assert!(pin(output.as_ref()).rect.x1 > width - 400);
     }
 
-    pub(in crate::regfile) fn shapes_keep_off_the_side_edges(cell: &Cell) {
+    fn shapes_keep_off_the_side_edges(cell: &Cell) {
         let width = cell.outline.unwrap().x1;
         let taps = TAP_X + 300;
         for shape in &cell.shapes {
@@ -457,7 +464,7 @@ pub(super) mod checks {
         }
     }
 
-    pub(in crate::regfile) fn the_inverter_pmos_continues_past_the_shared_vdd_contact(gate: &AndGate) {
+    fn the_inverter_pmos_continues_past_the_shared_vdd_contact(gate: &AndGate) {
         let mut cell = Cell::new("t");
         let nand = gate.place_nand(&mut cell);
         let inverter = gate.place_inverter(&mut cell, &nand);
@@ -467,7 +474,7 @@ pub(super) mod checks {
         assert!(inverter.p.gates[0].x0 > nand.p.contacts[last].x1);
     }
 
-    pub(in crate::regfile) fn the_first_island_rises_to_an_output_pmos_contact(gate: &AndGate) {
+    fn the_first_island_rises_to_an_output_pmos_contact(gate: &AndGate) {
         let mut cell = Cell::new("t");
         let nand = gate.place_nand(&mut cell);
         let top = nand.p_contacts(true).next().unwrap();

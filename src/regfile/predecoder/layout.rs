@@ -44,37 +44,9 @@ mod tests {
     }
 
     #[test]
-    fn outline_bounds_every_shape() {
+    fn drawn_gate_holds_at_both_sizes() {
         for params in [Params::default(), upper()] {
-            checks::outline_bounds_every_shape(&draw(&params));
-        }
-    }
-
-    #[test]
-    fn pins_are_short_met2_lines_inputs_left_output_right() {
-        for params in [Params::default(), upper()] {
-            checks::pins_are_short_met2_lines(&draw(&params), &[Port::A, Port::B, Port::C], Port::Y);
-        }
-    }
-
-    #[test]
-    fn shapes_keep_off_the_side_edges() {
-        for params in [Params::default(), upper()] {
-            checks::shapes_keep_off_the_side_edges(&draw(&params));
-        }
-    }
-
-    #[test]
-    fn the_inverter_pmos_continues_past_the_shared_vdd_contact() {
-        for params in [Params::default(), upper()] {
-            checks::the_inverter_pmos_continues_past_the_shared_vdd_contact(&gate(&params));
-        }
-    }
-
-    #[test]
-    fn the_first_island_rises_to_a_yb_pmos_contact() {
-        for params in [Params::default(), upper()] {
-            checks::the_first_island_rises_to_an_output_pmos_contact(&gate(&params));
+            checks::drawn_gate(&gate(&params));
         }
     }
 

@@ -79,8 +79,9 @@ Timing figures
 These are the figures that the datasheet, the Liberty and the pattern bench
 use. Each is a boundary found by bisection on a 10 ps grid with the decode
 bench on the extracted leaf cells (Write and address path): at the figure
-the bench passes in both input orders, and 10 ps short of it a wordline of
-another word pulses or a word is written wrong. The sign-off holds every
+the bench passes in both input orders at both corners, and 10 ps short of
+it, at the corner that sets it, a wordline of another word pulses past a
+tenth of VDD or a word is written wrong. The sign-off holds every
 figure to that on each run (rows ``published_times_hold`` and
 ``published_times_are_boundaries``). A hold time counts from the rising edge
 of CLK and may be negative (the input may move before the edge), and a setup
@@ -126,16 +127,19 @@ time counts before the rising edge.
      - 4790 ps
      - RWL1 pulses to 0.159 V (order 0)
 
-The searches are ``signoff sim signoff/regfile.toml boundaries_search
---corner ss_hot --at cells_drawn=1 -j 1`` and the same with ``--corner
-ff_cold``, and the published figure is the larger of the two corners
-(``tb/decode/published.txt``). The minimum low time also covers the read
+The searches are the command of the bench ``boundaries_search``
+(``signoff sim signoff/regfile.toml boundaries_search --corner ss_hot --at
+cells_drawn=1 -j 1``, and the same with ``--corner ff_cold``). The figures
+above were found with the same command split in two by ``--only`` (hold,
+WE and WDATA in one run, WADDR, RADDR and the low time in the other) in a
+copy of the configuration, to share the cores. The published figure is the
+larger of the two corners (``tb/decode/published.txt``). The minimum low time also covers the read
 bitline precharge, which on the extracted read path needs 2.25 ns after
 CLK falls (Read path). The minimum high time is the read's (Read path,
-Minimum CLK high time). The write needs more than that: the data flop's Q
-follows CLK by about 2.5 ns at ss and 85 C, so the high time of a write is
-left to the pattern bench, which runs the decode bench's 4 ns in the
-meantime.
+Minimum CLK high time). The write needs more than that: WBL follows CLK by
+4.42 ns at ss and 85 C on the extracted cells (Write and address path), so
+the high time of a write is left to the pattern bench, and the decode
+bench runs with 4 ns in the meantime.
 
 A write and a read of different words in the same cycle are independent. A
 read of the word being written in the same cycle returns undefined data.

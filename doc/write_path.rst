@@ -18,8 +18,9 @@ in series, all 1 um long, was drawn first. In a standalone schematic run of
 the latch at ss and 85 C (a scratch deck, not kept), X rose 2.9 ns after D
 fell with that stage and 0.4 ns with the transmission gate, whose PMOS are
 on while CLK is low and may be short. QB is the inverse of X and Q the
-inverse of QB. The predecoders are AND3 gates of two address
-bits and a third input, which is the latched WE on the write port and VDD
+inverse of QB.
+
+The predecoders are AND3 gates of two address bits and a third input, which is the latched WE on the write port and VDD
 on the read port, so a write line is high only for a write. The row
 decoders are AND2 gates of a predecoded line of bits 1 and 0 and a line of
 bit 2, and their SEL goes to the wordline driver, a NAND of SEL and CK and
@@ -30,9 +31,10 @@ the low phase, and the wordlines fire in the high phase.
 Every PMOS of these cells that is off while CLK is low, for any input,
 uses L = 1 um (R8 of the design review). This includes every PMOS whose gate
 follows the data. The PMOS that are on while CLK is low may be shorter where
-speed needs it: the CK device of the WWL driver's NAND (0.35 um, so that WWL
-closes quickly), the delay device of the late clock (0.55 um, which sets the
-delay) and the CKLB inverter's PMOS (0.35 um). ``tests/periphery.rs`` holds
+speed needs it: the PMOS of the latch's transmission gate (0.35 um), the CK
+device of the WWL driver's NAND (0.35 um, so that WWL closes quickly), the
+delay device of the late clock (0.55 um, which sets the delay) and the CKLB
+inverter's PMOS (0.35 um). ``tests/periphery.rs`` holds
 every cell to this rule from its schematic.
 
 Cells

@@ -183,15 +183,17 @@ class Margins(Case):
             self.assertAlmostEqual(wordline, 1300 * PS, delta=STEP)
             self.assertAlmostEqual(fall, 350 * PS, delta=STEP)
 
-    def test_a_wordline_that_rises_after_clk_falls_still_counts(self):
+    def test_a_gate_and_wordline_that_move_after_clk_falls_still_count(self):
         run = Run()
         run.HIGH = 500 * PS
-        run.gate = {key: 450 * PS for key in run.gate}
+        run.gate = {key: 550 * PS for key in run.gate}
         run.wordline_fall = {key: 1500 * PS for key in run.wordline_fall}
         run.ckl = [300 * PS, 300 * PS]
         run.cklb = [400 * PS, 400 * PS]
         run.ck = [400 * PS, 400 * PS]
-        _, (fall, wordline, _) = decode.margins(self.waves(run), VDD)
+        (rise, _, opened), (fall, wordline, _) = decode.margins(self.waves(run), VDD)
+        self.assertAlmostEqual(opened, 550 * PS, delta=STEP)
+        self.assertAlmostEqual(rise, 250 * PS, delta=STEP)
         self.assertAlmostEqual(wordline, 1500 * PS, delta=STEP)
         self.assertAlmostEqual(fall, 150 * PS, delta=STEP)
 

@@ -2,7 +2,6 @@
 """Edge margins of the address latches and the decode check, from the waveforms of tb/decode/decode.sp."""
 
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
@@ -93,7 +92,7 @@ def margins(waves, vdd):
             break
         stop = edges[index + 1][0] if index + 1 < len(edges) else waves.time[-1]
         closed = latch_closed(waves, vdd, rise, stop)
-        opened = [at for name in gates() if (at := waves.crossing(name, half, False, rise, fall)) is not None]
+        opened = [at for name in gates() if (at := waves.crossing(name, half, False, rise, stop)) is not None]
         if not opened:
             raise WaveError(f"cycle {index}: no wordline gate opens")
         rising.append((min(opened) - closed, closed - rise, min(opened) - rise))

@@ -41,8 +41,14 @@ Cells
 -----
 
 Each cell is clean in DRC, LVS and extraction on its own, with its own
-taps, in ``signoff run signoff/regfile.toml``, and is extracted with wire
-resistance like the read-path cells.
+taps, in ``signoff run signoff/regfile.toml``. Unlike the read-path cells,
+these are extracted with wire capacitance alone (``parasitics = "c"``),
+because they have at most two fingers a device and the decode bench runs
+about 35 times a sign-off. On an earlier version of the latch, one decode
+run at ss and 85 C took 78 s with wire resistance and 36 s without, and its
+margins moved by 2 ps at the rising edge and 61 ps at the falling edge,
+smaller without (runs of the decode bench in a copy of the configuration,
+not kept).
 
 .. list-table::
    :header-rows: 1

@@ -45,8 +45,9 @@ Measured figures
      - wall time of the whole run
    * - ``.ci/run`` on a clean clone with an empty HOME, with format and
        lint checks
-     - 133 s (8 cores), 314 s (2 cores)
-     - ``bash .ci/run``, wall time as it prints it
+     - 1407 s (2 cores)
+     - ``taskset -c 2,3 bash .ci/run``, wall time as it prints it, while
+       another run of it held cores 0 and 1
 
 The first estimate of about 10 s per model load, on which R4 of the design
 review was counted, comes close only for the ``.lib`` form. The sign-off

@@ -86,9 +86,20 @@ macro_rules! ports {
 }
 
 /// The Generator of a leaf cell whose module holds `NAME`, a `Port` enum from `ports!`, and
-/// `schematic::schematic` and `layout::draw`, each taking the cell's `params`.
+/// `schematic::schematic` and `layout::draw`, each taking the cell's `params`. Given its devices as
+/// `kind field` pairs of `Params`, it also writes `new`, which refuses a size under its model's.
 #[macro_export]
 macro_rules! leaf_generator {
+    ($cell:ident { $($kind:ident $field:ident),+ $(,)? }) => {
+        impl $cell {
+            pub fn new(params: Params) -> Result<$cell, $crate::generator::ParamError> {
+                $crate::generator::check_sizes(NAME, &[$(($crate::tech::MosKind::$kind, params.$field)),+])?;
+                Ok($cell { params })
+            }
+        }
+
+        $crate::leaf_generator!($cell);
+    };
     ($cell:ty) => {
         impl $crate::generator::Generator for $cell {
             fn name(&self) -> String {

@@ -150,6 +150,9 @@ fn column_cells_stack_under_the_array() {
 
 #[test]
 fn constructors_refuse_devices_under_the_model() {
+    use doorport_tiler::regfile::address_latch::{self, AddressLatch};
+    use doorport_tiler::regfile::data_flop::{self, DataFlop};
+    use doorport_tiler::regfile::wwl_driver::{self, WwlDriver};
     use doorport_tiler::regfile::{clock_buffer, precharge, rwl_driver, sense};
     use doorport_tiler::tech::Size;
 
@@ -158,12 +161,18 @@ fn constructors_refuse_devices_under_the_model() {
     assert!(RwlDriver::new(rwl_driver::Params::default()).is_ok());
     assert!(Precharge::new(precharge::Params::default()).is_ok());
     assert!(Sense::new(sense::Params::default()).is_ok());
+    assert!(AddressLatch::new(address_latch::Params::default()).is_ok());
+    assert!(DataFlop::new(data_flop::Params::default()).is_ok());
+    assert!(WwlDriver::new(wwl_driver::Params::default()).is_ok());
 
     let refused = [
         ClockBuffer::new(clock_buffer::Params { second_p: short, ..Default::default() }).map(|_| ()),
         RwlDriver::new(rwl_driver::Params { gate_p: short, ..Default::default() }).map(|_| ()),
         Precharge::new(precharge::Params { keeper: short, ..Default::default() }).map(|_| ()),
         Sense::new(sense::Params { hold_p: short, ..Default::default() }).map(|_| ()),
+        AddressLatch::new(address_latch::Params { hold_p: short, ..Default::default() }).map(|_| ()),
+        DataFlop::new(data_flop::Params { inv_p: short, ..Default::default() }).map(|_| ()),
+        WwlDriver::new(wwl_driver::Params { gate_p_select: short, ..Default::default() }).map(|_| ()),
     ];
     for result in refused {
         let error = result.unwrap_err();

@@ -420,17 +420,11 @@ pub(super) mod checks {
     pub(in crate::regfile) fn drawn_gate(gate: &AndGate) {
         let cell = gate.draw();
         let inputs: Vec<&str> = gate.inputs.iter().map(|input| input.net).collect();
-        outline_bounds_every_shape(&cell);
+        super::row_cell::assert_row_outline(&cell);
         pins_are_short_met2_lines(&cell, &inputs, gate.output);
         shapes_keep_off_the_side_edges(&cell);
         the_inverter_pmos_continues_past_the_shared_vdd_contact(gate);
         the_first_island_rises_to_an_output_pmos_contact(gate);
-    }
-
-    fn outline_bounds_every_shape(cell: &Cell) {
-        let outline = cell.outline.unwrap();
-        assert_eq!((outline.x0, outline.y0, outline.y1), (0, 0, HEIGHT));
-        assert!(cell.shapes.iter().all(|shape| outline.contains(&shape.rect)));
     }
 
     fn pins_are_short_met2_lines(cell: &Cell, inputs: &[impl AsRef<str>], output: impl AsRef<str>) {

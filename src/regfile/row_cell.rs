@@ -24,6 +24,16 @@ pub const RAIL: Coord = 295;
 pub const RAIL_MCON: Coord = 180;
 pub const NWELL_Y: Coord = 1425;
 
+// met1 pad of an mcon, wide along x
+pub const MCON_HALF_X: Coord = MCON / 2 + MET1_MCON_ENCLOSURE_ONE;
+pub const MCON_HALF_Y: Coord = MCON / 2 + MET1_MCON_ENCLOSURE;
+
+/// A mirrored neighbour's diffusion sits as far past the side edge as ours sits inside it.
+pub const EDGE_DIFF: Coord = DIFF_SPACE / 2;
+
+/// Span of the short met2 pins of the row cells.
+pub const PIN_SPAN: (Coord, Coord) = (850, 1850);
+
 // taps at the left edge
 pub const TAP_X: Coord = 390;
 pub const WELL_TAP_Y: Coord = 2520;
@@ -163,4 +173,12 @@ pub fn output(cell: &mut Cell, inverter: &Inverter, right: Coord, net: &str) -> 
     let mut columns: Vec<Coord> = drains.iter().map(|c| c.center().x).collect();
     columns.sort();
     columns
+}
+
+/// A row cell's outline starts at the origin, has the row height and holds every shape.
+#[cfg(test)]
+pub fn assert_row_outline(cell: &Cell) {
+    let outline = cell.outline.unwrap();
+    assert_eq!((outline.x0, outline.y0, outline.y1), (0, 0, HEIGHT));
+    assert!(cell.shapes.iter().all(|shape| outline.contains(&shape.rect)));
 }

@@ -5,8 +5,8 @@ use crate::primitives::contact::{Direction, mcon, poly_contact, via1};
 use crate::primitives::mos::{Stack, StackLayout, Step, fingers};
 use crate::primitives::tap::{Tap, TapKind, tap};
 use crate::regfile::row_cell::{
-    self, GATE_CONTACT_Y, HEIGHT, Inverter, N_MOST, NMOS_Y, NWELL_Y, P_MOST, PMOS_TOP, RAIL, RAIL_MCON, TAP_X,
-    WELL_TAP_Y,
+    self, EDGE_DIFF, GATE_CONTACT_Y, HEIGHT, Inverter, MCON_HALF_X, MCON_HALF_Y, N_MOST, NMOS_Y, NWELL_Y, P_MOST,
+    PIN_SPAN, PMOS_TOP, RAIL, RAIL_MCON, TAP_X, WELL_TAP_Y,
 };
 use crate::tech::rules::*;
 use crate::tech::{Layer, MosKind, Size};
@@ -22,7 +22,6 @@ const CLOCK_VIA_Y: Coord = 2250;
 const HOLD_N_Y: Coord = 415;
 const HOLD_N_LI: (Coord, Coord) = (85, 255);
 
-const PIN_SPAN: (Coord, Coord) = (850, 1850);
 const D_PIN_HALF: Coord = 600;
 
 /// The late clock cell in the same column draws its clock lines where the latch has them, so CKL
@@ -30,16 +29,9 @@ const D_PIN_HALF: Coord = 600;
 const CKL_X: Coord = 7600;
 const CK_X: Coord = CKL_X + 2 * PAD_SHORT + POLY_SPACE;
 
-/// A mirrored neighbour's diffusion sits as far past the side edge as ours sits inside it.
-const EDGE_DIFF: Coord = DIFF_SPACE / 2;
-
 // poly contact pads, half their width across the long side and the short side
 const PAD_LONG: Coord = LICON / 2 + LICON_POLY_ENCLOSURE_ONE;
 const PAD_SHORT: Coord = LICON / 2 + LICON_POLY_ENCLOSURE;
-
-// met1 around an mcon, wide along x
-const MCON_HALF_X: Coord = MCON / 2 + MET1_MCON_ENCLOSURE_ONE;
-const MCON_HALF_Y: Coord = MCON / 2 + MET1_MCON_ENCLOSURE;
 
 /// The four series and parallel stacks of the latch proper.
 struct Core {
@@ -443,10 +435,7 @@ mod tests {
     #[test]
     fn outline_bounds_every_shape() {
         for params in [Params::default(), second()] {
-            let cell = draw(&params);
-            let outline = cell.outline.unwrap();
-            assert_eq!((outline.x0, outline.y0, outline.y1), (0, 0, HEIGHT));
-            assert!(cell.shapes.iter().all(|shape| outline.contains(&shape.rect)));
+            row_cell::assert_row_outline(&draw(&params));
         }
     }
 

@@ -3,8 +3,6 @@
 mod layout;
 mod schematic;
 
-use crate::generator::{ParamError, check_sizes};
-use crate::tech::MosKind::{Nlvt, Plvt};
 use crate::tech::Size;
 use crate::{leaf_generator, ports};
 
@@ -56,22 +54,8 @@ pub struct AddressLatch {
     params: Params,
 }
 
-impl AddressLatch {
-    pub fn new(params: Params) -> Result<AddressLatch, ParamError> {
-        let p = params;
-        check_sizes(
-            NAME,
-            &[
-                (Nlvt, p.input_n),
-                (Plvt, p.input_p),
-                (Nlvt, p.hold_n),
-                (Plvt, p.hold_p),
-                (Nlvt, p.out_n),
-                (Plvt, p.out_p),
-            ],
-        )?;
-        Ok(AddressLatch { params })
-    }
-}
-
-leaf_generator!(AddressLatch);
+leaf_generator!(AddressLatch {
+    Nlvt input_n, Plvt input_p,
+    Nlvt hold_n, Plvt hold_p,
+    Nlvt out_n, Plvt out_p,
+});

@@ -3,14 +3,9 @@ use crate::geometry::{Coord, Point, Rect};
 use crate::layout::Cell;
 use crate::primitives::contact::{Direction, mcon, via1};
 use crate::primitives::tap::Tap;
-use crate::regfile::row_cell::{self, GATE_CONTACT_Y, HEIGHT, Inverter, TAP_X};
+use crate::regfile::row_cell::{self, EDGE_DIFF, GATE_CONTACT_Y, HEIGHT, Inverter, PIN_SPAN, TAP_X};
 use crate::tech::Layer;
 use crate::tech::rules::*;
-
-const PIN_SPAN: (Coord, Coord) = (850, 1850);
-
-/// A mirrored neighbour's diffusion sits as far past the side edge as ours sits inside it.
-const EDGE_DIFF: Coord = DIFF_SPACE / 2;
 
 pub(super) fn draw(p: &Params) -> Cell {
     let mut cell = Cell::new(NAME);
@@ -119,10 +114,7 @@ mod tests {
     #[test]
     fn outline_bounds_every_shape() {
         for params in [Params::default(), upper()] {
-            let cell = draw(&params);
-            let outline = cell.outline.unwrap();
-            assert_eq!((outline.x0, outline.y0, outline.y1), (0, 0, HEIGHT));
-            assert!(cell.shapes.iter().all(|shape| outline.contains(&shape.rect)));
+            row_cell::assert_row_outline(&draw(&params));
         }
     }
 

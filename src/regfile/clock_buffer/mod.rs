@@ -3,8 +3,6 @@
 mod layout;
 mod schematic;
 
-use crate::generator::{ParamError, check_sizes};
-use crate::tech::MosKind::{Nlvt, Plvt};
 use crate::tech::Size;
 use crate::{leaf_generator, ports};
 
@@ -44,12 +42,4 @@ pub struct ClockBuffer {
     params: Params,
 }
 
-impl ClockBuffer {
-    pub fn new(params: Params) -> Result<ClockBuffer, ParamError> {
-        let p = params;
-        check_sizes(NAME, &[(Nlvt, p.first_n), (Plvt, p.first_p), (Nlvt, p.second_n), (Plvt, p.second_p)])?;
-        Ok(ClockBuffer { params })
-    }
-}
-
-leaf_generator!(ClockBuffer);
+leaf_generator!(ClockBuffer { Nlvt first_n, Plvt first_p, Nlvt second_n, Plvt second_p });

@@ -3,8 +3,6 @@
 mod layout;
 mod schematic;
 
-use crate::generator::{ParamError, check_sizes};
-use crate::tech::MosKind::{Nlvt, Plvt};
 use crate::tech::Size;
 use crate::{leaf_generator, ports};
 
@@ -56,24 +54,9 @@ pub struct DataFlop {
     params: Params,
 }
 
-impl DataFlop {
-    pub fn new(params: Params) -> Result<DataFlop, ParamError> {
-        let p = params;
-        check_sizes(
-            NAME,
-            &[
-                (Nlvt, p.pass_n),
-                (Plvt, p.pass_p),
-                (Nlvt, p.hold_n),
-                (Plvt, p.hold_p),
-                (Nlvt, p.inv_n),
-                (Plvt, p.inv_p),
-                (Nlvt, p.out_n),
-                (Plvt, p.out_p),
-            ],
-        )?;
-        Ok(DataFlop { params })
-    }
-}
-
-leaf_generator!(DataFlop);
+leaf_generator!(DataFlop {
+    Nlvt pass_n, Plvt pass_p,
+    Nlvt hold_n, Plvt hold_p,
+    Nlvt inv_n, Plvt inv_p,
+    Nlvt out_n, Plvt out_p,
+});

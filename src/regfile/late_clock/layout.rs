@@ -6,7 +6,9 @@ use crate::primitives::contact::{Direction, mcon, poly_contact, via1};
 use crate::primitives::mos::{Stack, StackLayout, Step, finger_steps, fingers};
 use crate::primitives::tap::Tap;
 use crate::regfile::address_latch::{self, AddressLatch};
-use crate::regfile::row_cell::{self, BAR, GATE_CONTACT_Y, HEIGHT, Inverter, N_MOST, NMOS_Y, P_MOST, PMOS_TOP, TAP_X};
+use crate::regfile::row_cell::{
+    self, BAR, GATE_CONTACT_Y, HEIGHT, Inverter, MCON_HALF_X, MCON_HALF_Y, N_MOST, NMOS_Y, P_MOST, PMOS_TOP, TAP_X,
+};
 use crate::tech::rules::*;
 use crate::tech::{Layer, MosKind, Size};
 
@@ -16,10 +18,6 @@ const NAND_N_TRACK: Coord = 930;
 const CKB_TRACK: Coord = GATE_CONTACT_Y;
 const CKLB_TRACK: Coord = 1800;
 const CKL_TRACK: Coord = 2250;
-
-// met1 around an mcon, wide along x
-const MCON_HALF_X: Coord = MCON / 2 + MET1_MCON_ENCLOSURE_ONE;
-const MCON_HALF_Y: Coord = MCON / 2 + MET1_MCON_ENCLOSURE;
 
 // li pad of a poly contact, wide along x
 const PAD_LI_HALF: Coord = LICON / 2 + LI_LICON_ENCLOSURE_ONE;
@@ -310,10 +308,7 @@ mod tests {
     #[test]
     fn outline_bounds_every_shape() {
         for params in [Params::default(), second()] {
-            let cell = draw(&params);
-            let outline = cell.outline.unwrap();
-            assert_eq!((outline.x0, outline.y0, outline.y1), (0, 0, HEIGHT));
-            assert!(cell.shapes.iter().all(|shape| outline.contains(&shape.rect)));
+            row_cell::assert_row_outline(&draw(&params));
         }
     }
 

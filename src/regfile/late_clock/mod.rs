@@ -3,8 +3,6 @@
 mod layout;
 mod schematic;
 
-use crate::generator::{ParamError, check_sizes};
-use crate::tech::MosKind::{Nlvt, Plvt};
 use crate::tech::Size;
 use crate::{leaf_generator, ports};
 
@@ -55,24 +53,9 @@ pub struct LateClock {
     params: Params,
 }
 
-impl LateClock {
-    pub fn new(params: Params) -> Result<LateClock, ParamError> {
-        let p = params;
-        check_sizes(
-            NAME,
-            &[
-                (Nlvt, p.delay_n),
-                (Plvt, p.delay_p),
-                (Nlvt, p.delayed_n),
-                (Plvt, p.delayed_p),
-                (Nlvt, p.ckl_n),
-                (Plvt, p.ckl_p),
-                (Nlvt, p.cklb_n),
-                (Plvt, p.cklb_p),
-            ],
-        )?;
-        Ok(LateClock { params })
-    }
-}
-
-leaf_generator!(LateClock);
+leaf_generator!(LateClock {
+    Nlvt delay_n, Plvt delay_p,
+    Nlvt delayed_n, Plvt delayed_p,
+    Nlvt ckl_n, Plvt ckl_p,
+    Nlvt cklb_n, Plvt cklb_p,
+});

@@ -3,8 +3,6 @@
 mod layout;
 mod schematic;
 
-use crate::generator::{ParamError, check_sizes};
-use crate::tech::MosKind::Plvt;
 use crate::tech::Size;
 use crate::{leaf_generator, ports};
 
@@ -37,11 +35,4 @@ pub struct Precharge {
     params: Params,
 }
 
-impl Precharge {
-    pub fn new(params: Params) -> Result<Precharge, ParamError> {
-        check_sizes(NAME, &[(Plvt, params.precharge), (Plvt, params.keeper)])?;
-        Ok(Precharge { params })
-    }
-}
-
-leaf_generator!(Precharge);
+leaf_generator!(Precharge { Plvt precharge, Plvt keeper });

@@ -3,8 +3,6 @@
 mod layout;
 mod schematic;
 
-use crate::generator::{ParamError, check_sizes};
-use crate::tech::MosKind::{Nlvt, Plvt};
 use crate::tech::Size;
 use crate::{leaf_generator, ports};
 
@@ -47,12 +45,4 @@ pub struct Predecoder {
     params: Params,
 }
 
-impl Predecoder {
-    pub fn new(params: Params) -> Result<Predecoder, ParamError> {
-        let p = params;
-        check_sizes(NAME, &[(Nlvt, p.gate_n), (Plvt, p.gate_p), (Nlvt, p.out_n), (Plvt, p.out_p)])?;
-        Ok(Predecoder { params })
-    }
-}
-
-leaf_generator!(Predecoder);
+leaf_generator!(Predecoder { Nlvt gate_n, Plvt gate_p, Nlvt out_n, Plvt out_p });

@@ -3,8 +3,6 @@
 mod layout;
 mod schematic;
 
-use crate::generator::{ParamError, check_sizes};
-use crate::tech::MosKind::{Nlvt, Plvt};
 use crate::tech::Size;
 use crate::{leaf_generator, ports};
 
@@ -46,12 +44,4 @@ pub struct RowDecoder {
     params: Params,
 }
 
-impl RowDecoder {
-    pub fn new(params: Params) -> Result<RowDecoder, ParamError> {
-        let p = params;
-        check_sizes(NAME, &[(Nlvt, p.gate_n), (Plvt, p.gate_p), (Nlvt, p.out_n), (Plvt, p.out_p)])?;
-        Ok(RowDecoder { params })
-    }
-}
-
-leaf_generator!(RowDecoder);
+leaf_generator!(RowDecoder { Nlvt gate_n, Plvt gate_p, Nlvt out_n, Plvt out_p });

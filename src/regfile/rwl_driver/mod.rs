@@ -3,8 +3,6 @@
 mod layout;
 mod schematic;
 
-use crate::generator::{ParamError, check_sizes};
-use crate::tech::MosKind::{Nlvt, Plvt};
 use crate::tech::Size;
 use crate::{leaf_generator, ports};
 
@@ -46,12 +44,4 @@ pub struct RwlDriver {
     params: Params,
 }
 
-impl RwlDriver {
-    pub fn new(params: Params) -> Result<RwlDriver, ParamError> {
-        let p = params;
-        check_sizes(NAME, &[(Nlvt, p.gate_n), (Plvt, p.gate_p), (Nlvt, p.driver_n), (Plvt, p.driver_p)])?;
-        Ok(RwlDriver { params })
-    }
-}
-
-leaf_generator!(RwlDriver);
+leaf_generator!(RwlDriver { Nlvt gate_n, Plvt gate_p, Nlvt driver_n, Plvt driver_p });

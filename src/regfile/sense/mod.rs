@@ -3,8 +3,6 @@
 mod layout;
 mod schematic;
 
-use crate::generator::{ParamError, check_sizes};
-use crate::tech::MosKind::{Nlvt, Plvt};
 use crate::tech::Size;
 use crate::{leaf_generator, ports};
 
@@ -56,24 +54,9 @@ pub struct Sense {
     params: Params,
 }
 
-impl Sense {
-    pub fn new(params: Params) -> Result<Sense, ParamError> {
-        let p = params;
-        check_sizes(
-            NAME,
-            &[
-                (Nlvt, p.sense_n),
-                (Plvt, p.sense_p),
-                (Nlvt, p.pass_n),
-                (Plvt, p.pass_p),
-                (Nlvt, p.hold_n),
-                (Plvt, p.hold_p),
-                (Nlvt, p.out_n),
-                (Plvt, p.out_p),
-            ],
-        )?;
-        Ok(Sense { params })
-    }
-}
-
-leaf_generator!(Sense);
+leaf_generator!(Sense {
+    Nlvt sense_n, Plvt sense_p,
+    Nlvt pass_n, Plvt pass_p,
+    Nlvt hold_n, Plvt hold_p,
+    Nlvt out_n, Plvt out_p,
+});

@@ -3,8 +3,6 @@
 mod layout;
 mod schematic;
 
-use crate::generator::{ParamError, check_sizes};
-use crate::tech::MosKind::{Nlvt, Plvt};
 use crate::tech::Size;
 use crate::{leaf_generator, ports};
 
@@ -45,12 +43,4 @@ pub struct WriteDriver {
     params: Params,
 }
 
-impl WriteDriver {
-    pub fn new(params: Params) -> Result<WriteDriver, ParamError> {
-        let p = params;
-        check_sizes(NAME, &[(Nlvt, p.input_n), (Plvt, p.input_p), (Nlvt, p.driver_n), (Plvt, p.driver_p)])?;
-        Ok(WriteDriver { params })
-    }
-}
-
-leaf_generator!(WriteDriver);
+leaf_generator!(WriteDriver { Nlvt input_n, Plvt input_p, Nlvt driver_n, Plvt driver_p });

@@ -3,8 +3,6 @@
 mod layout;
 mod schematic;
 
-use crate::generator::{ParamError, check_sizes};
-use crate::tech::MosKind::{Nlvt, Plvt};
 use crate::tech::Size;
 use crate::{leaf_generator, ports};
 
@@ -48,21 +46,8 @@ pub struct WwlDriver {
     params: Params,
 }
 
-impl WwlDriver {
-    pub fn new(params: Params) -> Result<WwlDriver, ParamError> {
-        let p = params;
-        check_sizes(
-            NAME,
-            &[
-                (Nlvt, p.gate_n),
-                (Plvt, p.gate_p_clock),
-                (Plvt, p.gate_p_select),
-                (Nlvt, p.driver_n),
-                (Plvt, p.driver_p),
-            ],
-        )?;
-        Ok(WwlDriver { params })
-    }
-}
-
-leaf_generator!(WwlDriver);
+leaf_generator!(WwlDriver {
+    Nlvt gate_n, Plvt gate_p_clock,
+    Plvt gate_p_select, Nlvt driver_n,
+    Plvt driver_p,
+});

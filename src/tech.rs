@@ -14,6 +14,10 @@ pub enum Layer {
     Met1,
     Via1,
     Met2,
+    Via2,
+    Met3,
+    Via3,
+    Met4,
     Nsdm,
     Psdm,
     Npc,
@@ -23,11 +27,13 @@ pub enum Layer {
     Met1Pin,
     Met2Label,
     Met2Pin,
+    Met3Label,
+    Met3Pin,
     Boundary,
 }
 
 impl Layer {
-    pub const ALL: [Layer; 20] = [
+    pub const ALL: [Layer; 26] = [
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
@@ -38,6 +44,10 @@ impl Layer {
         Layer::Met1,
         Layer::Via1,
         Layer::Met2,
+        Layer::Via2,
+        Layer::Met3,
+        Layer::Via3,
+        Layer::Met4,
         Layer::Nsdm,
         Layer::Psdm,
         Layer::Npc,
@@ -47,6 +57,8 @@ impl Layer {
         Layer::Met1Pin,
         Layer::Met2Label,
         Layer::Met2Pin,
+        Layer::Met3Label,
+        Layer::Met3Pin,
         Layer::Boundary,
     ];
 
@@ -63,6 +75,10 @@ impl Layer {
             Layer::Met1 => (68, 20),
             Layer::Via1 => (68, 44),
             Layer::Met2 => (69, 20),
+            Layer::Via2 => (69, 44),
+            Layer::Met3 => (70, 20),
+            Layer::Via3 => (70, 44),
+            Layer::Met4 => (71, 20),
             Layer::Nsdm => (93, 44),
             Layer::Psdm => (94, 20),
             Layer::Npc => (95, 20),
@@ -72,6 +88,8 @@ impl Layer {
             Layer::Met1Pin => (68, 16),
             Layer::Met2Label => (69, 5),
             Layer::Met2Pin => (69, 16),
+            Layer::Met3Label => (70, 5),
+            Layer::Met3Pin => (70, 16),
             Layer::Boundary => (235, 4),
         }
     }
@@ -86,6 +104,7 @@ impl Layer {
             Layer::Li => Some(Layer::LiLabel),
             Layer::Met1 => Some(Layer::Met1Label),
             Layer::Met2 => Some(Layer::Met2Label),
+            Layer::Met3 => Some(Layer::Met3Label),
             _ => None,
         }
     }
@@ -95,6 +114,7 @@ impl Layer {
         match self {
             Layer::Met1 => Some(Layer::Met1Pin),
             Layer::Met2 => Some(Layer::Met2Pin),
+            Layer::Met3 => Some(Layer::Met3Pin),
             _ => None,
         }
     }
@@ -163,6 +183,24 @@ pub mod rules {
     pub const MET2_WIDTH: Coord = 140;
     pub const MET2_SPACE: Coord = 140;
     pub const MET2_AREA_MIN: Coord = 67_600;
+
+    pub const VIA2: Coord = 200;
+    pub const VIA2_SPACE: Coord = 200;
+    pub const MET2_VIA2_ENCLOSURE: Coord = 40;
+    pub const MET2_VIA2_ENCLOSURE_ONE: Coord = 85;
+    pub const MET3_VIA2_ENCLOSURE: Coord = 65;
+    pub const MET3_WIDTH: Coord = 300;
+    pub const MET3_SPACE: Coord = 300;
+    pub const MET3_AREA_MIN: Coord = 240_000;
+
+    pub const VIA3: Coord = 200;
+    pub const VIA3_SPACE: Coord = 200;
+    pub const MET3_VIA3_ENCLOSURE: Coord = 60;
+    pub const MET3_VIA3_ENCLOSURE_ONE: Coord = 90;
+    pub const MET4_VIA3_ENCLOSURE: Coord = 65;
+    pub const MET4_WIDTH: Coord = 300;
+    pub const MET4_SPACE: Coord = 300;
+    pub const MET4_AREA_MIN: Coord = 240_000;
 
     pub const NWELL_WIDTH: Coord = 840;
     pub const NWELL_SPACE: Coord = 1270;

@@ -3,7 +3,7 @@ PYTHON ?= python3
 WORDS ?= 8
 BIN := target/release/doorport-tiler
 
-.PHONY: all views test unit snm signoff FORCE
+.PHONY: all views test unit snm smoke signoff depths FORCE
 
 all: views
 
@@ -13,7 +13,7 @@ views: $(BIN)
 $(BIN): FORCE
 	$(CARGO) build --release --locked
 
-test: unit views snm signoff
+test: unit views snm smoke signoff
 
 unit:
 	$(CARGO) test --release --locked
@@ -21,5 +21,21 @@ unit:
 snm:
 	$(PYTHON) -m unittest discover -s tests -p '*_test.py'
 
+# one write and one read of the 8-word block's schematic at tt
+smoke: views
+	signoff sim signoff/regfile.toml smoke --corner tt --schematic -j 1 --out build/smoke > build/smoke.log 2>&1 || { cat build/smoke.log; exit 1; }
+	cat build/smoke.log
+	grep -Eq '^smoke tt: (.*, )?errors=0(,|$$)' build/smoke.log
+	grep -Eq '^smoke tt: (.*, )?read_ns=[0-9.]+(,|$$)' build/smoke.log
+
 signoff: views
 	signoff run signoff/regfile.toml
+
+# every depth the tiler takes, in DRC, LVS and the LEF check; not part of test
+DEPTHS ?= 4 5 6 7 8 9 10 11 12 13 14 15 16
+
+depths: $(BIN)
+	for words in $(DEPTHS); do \
+		$(BIN) regfile --words $$words --out build/depth$$words && \
+		signoff run signoff/depths.toml -D words=$$words --only drc,lvs,lef || exit 1; \
+	done

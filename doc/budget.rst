@@ -39,6 +39,14 @@ Measured figures
      - 49 s, one run
      - ``signoff sim signoff/regfile.toml decode --corner ss_hot --at
        cells_drawn=1 -j 1``, wall time
+   * - The 8x8 block in DRC (both decks), LVS, extraction with wire
+       resistance and the LEF check
+     - 12 s, 8 s, 21 s, 1 s
+     - ``signoff run`` of a copy of the configuration that lists the block
+       alone, ``--only drc,lvs,pex,lef``, as the run prints them
+   * - Smoke run of the 8x8 block's schematic at tt (``make smoke``)
+     - 59 s, one run
+     - wall time of ``make smoke``
    * - ``signoff run signoff/regfile.toml``, 50 hold samples, one read path,
        ten keeper runs, two decode runs and 33 boundary runs, fifteen cells
      - 14 min (8 cores)

@@ -20,7 +20,9 @@ square search as a second method.
 The leaf cells of the read path (clock buffer, RWL driver, precharge and
 sense) are built and clean in DRC, LVS and extraction, and their read path is
 measured in an 8x8 read bench with estimated wire (Read path). The write and
-address cells, the tiler, the 8x8 block, the pattern and leakage benches,
+address cells are built and clean in the same way, and the tiler builds
+``regfile_8x8`` (Register file, Floorplan), which is clean in DRC, LVS,
+extraction and the LEF check. The block's read, pattern and leakage benches,
 the Liberty, the Verilog, the faults and the residue stage are not built
 yet, and they are held on the pending list.
 

@@ -45,7 +45,7 @@ ffe6d48).
      - left of each row, mirrored like the rows
    * - ``regfile_precharge``
      - 3.960 x 2.365
-     - RBL and SO (met2, full height), CK (met1, full width), VSS at the top
+     - RBL (met2, full height) and SO (met2, from the bottom edge), CK (met1, full width), VSS at the top
        edge against the array, VDD at the bottom
      - under each column, mirrored like the columns
    * - ``regfile_sense``
@@ -54,12 +54,12 @@ ffe6d48).
        RDATA (met2, at the bottom edge), VDD at the top, VSS at the bottom
      - under each precharge cell
 
-``tests/periphery.rs`` holds the pins to these places. A stack of the
-bitcell, the precharge cell and the sense cell, two columns wide with the
-second mirrored, and the RWL driver between two bitcells and its mirrored
-neighbours, were each put together by a script outside the repository and
-were clean in the DRC of the sign-off. Those scripts are not kept, and the
-tiler will place the cells for real.
+``tests/periphery.rs`` holds the pins to these places. The precharge
+cell's SO line stops 0.5 um short of its top edge. It first ran the full
+height, and in the tiled block it met the array's WBLB, which comes down on
+the same track, so LVS of ``regfile_8x8`` found the sense output shorted to
+the write bitline. An earlier stack of these cells had been checked in DRC
+alone, which cannot see a short between two nets.
 
 Widths are totals, drawn as the equal fingers given.
 

@@ -4,10 +4,10 @@ Register file
 The register file holds 4 to 16 words of 8 bits, with one write port and one
 read port, between the cyclic ADC and the cyclic DAC of the arithmetic cell.
 Words are rows of ``regfile_bitcell`` and bits are columns, with no column
-multiplexer. So far the bitcell, a 3x3 array and every leaf cell of the
-periphery are drawn (see regfile_bitcell, Read path and Write and address
-path), and this page holds the rules and the timing figures that the block
-is built and characterised to.
+multiplexer. The tiler in ``src/regfile/block`` builds the block for any
+depth from 4 to 16 words from the leaf cells (see regfile_bitcell, Read path
+and Write and address path), and this page holds its floorplan, the rules
+and the timing figures that it is built and characterised to.
 
 Ports
 -----
@@ -52,6 +52,110 @@ which holds through the low phase. Between the rising edge and the read
 access time RDATA can move even when the bit read equals the one before,
 because the latch opens onto a precharged bitline (Read path), so RDATA must
 not be taken as a level in that window.
+
+Floorplan
+---------
+
+The array sits in the middle, with rows mirrored about their long edge and
+columns about their short edge. Each column has its precharge and sense cells
+below the array and its write driver and data flop above it. The read port's
+row periphery is on the left and the write port's on the right, drawn as one
+half mirrored about the array's right edge. From the array outwards each half
+holds, row by row, the wordline driver and the row decoder, a channel of the
+predecoded lines, the four predecoders of address bits 1 and 0 in rows 0 to 3
+(with the gates of bits 3 and 2 in rows 4 to 7 at 9 words and more), and a
+channel of the latched address bits. The address latches hang below row 0 in
+a column with the late clock cell at its top, so each half has its own
+late clock, and each CKL drives 2 to 5 latches where the decode bench's
+drives 7. The clock buffer sits under the read latches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Layer and route
+   * - WWL, RWL
+     - met1 along the rows, by abutment of drivers and bitcells
+   * - WBL, WBLB, RBL, SO
+     - met2 along the columns, by abutment
+   * - Predecoded and latched address lines
+     - met3 lines in the two channels of each half, reached from each cell's
+       pin by a met2 stub in a band of its own
+   * - CK
+     - the wordline drivers' met2 strips, carried below the array to the
+       precharge and sense met1 lines; a met3 trunk over the RWL drivers up to
+       the flops' met1 line; a met4 link under the latch columns from the
+       clock buffer to both halves
+   * - CKB
+     - a met4 link beside the CK link, and a met3 trunk over the RWL drivers to
+       the sense and flop met1 lines
+   * - VDD, VSS
+     - the cells' met1 rails; met3 straps over both driver columns and both
+       latch columns with a via stack on every rail; two met4 lines across the
+       block that join the straps
+
+A p+ guard ring 0.6 um wide, with licons at a 0.48 um pitch, encloses every
+cell with 1 um to spare and is tied to the VSS met4 line on both sides. An odd
+depth ends on a VDD rail while the write driver starts on VSS, so the top
+periphery is moved up by 0.7 um and WBL and WBLB are carried across the gap.
+
+Pins are on met2 at the block edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pins
+     - Edge
+   * - CLK, RADDR, VDD, VSS
+     - left
+   * - WE, WADDR
+     - right
+   * - WDATA[b]
+     - top, over column b
+   * - RDATA[b]
+     - bottom, under column b
+
+``make views`` writes the GDS, the SPICE netlist and the LEF (``views/``) of
+the 8-word block. The LEF is a CLASS BLOCK abstract whose obstructions cover
+all of li1 and met1 to met4 apart from the pins. ``tests/block.rs`` builds
+every depth and holds the bitcell pitch, the periphery against the rows and
+columns, cells that do not overlap and lie inside the ring, and the pins at
+the edge, agreeing with the schematic's ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Words
+     - Address bits
+     - Size (um)
+   * - 4
+     - 2
+     - 130.820 x 49.650
+   * - 8
+     - 3
+     - 132.220 x 63.875
+   * - 16
+     - 4
+     - 140.620 x 89.480
+
+About a quarter of the width is the two latch columns, because the address
+latch is 18.65 um long to keep its row pitch.
+
+``regfile_8x8`` is clean in DRC, LVS, extraction with wire resistance and
+the LEF check in ``signoff run signoff/regfile.toml``, and the committed LEF
+must equal the one just built. ``make depths`` runs DRC, LVS and the LEF
+check of every depth from 4 to 16 (``signoff/depths.toml``). All thirteen
+were clean when the tiler landed. The sign-off of the 4 and 16-word blocks
+is still on the pending list.
+
+``make smoke``, which ``make test`` runs, writes 0xA5 into word 3 of the
+8-word schematic at tt while reading word 6, then reads word 3, with CLK
+high and low for 10 ns each (``tb/regfile/smoke.sp``). It fails unless
+every bit reads back and is stored right. On landing it gave no error and
+1.020 ns from CLK to the last RDATA bit. The read path bench on the same
+schematic cells at tt gives 1.197 ns; of the 177 ps between them, 87 ps
+are in the bitline, where that bench adds 7.2 fF of estimated wire and
+junction to each RBL that the block's schematic does not have.
 
 Clocking rules
 --------------

@@ -3,6 +3,7 @@
 pub mod generator;
 pub mod geometry;
 pub mod layout;
+pub mod lef;
 pub mod netlist;
 pub mod output;
 pub mod primitives;

@@ -4,6 +4,7 @@ use std::process::ExitCode;
 use clap::error::ErrorKind;
 use clap::{Parser, Subcommand};
 
+use doorport_tiler::generator::Generator;
 use doorport_tiler::layout::Library;
 use doorport_tiler::netlist::Netlist;
 use doorport_tiler::output::write_all_atomic;
@@ -39,12 +40,14 @@ enum Block {
 }
 
 /// Every file of the views, built in memory before anything is written.
-fn build() -> Vec<(PathBuf, Vec<u8>)> {
+fn build(words: usize) -> Vec<(PathBuf, Vec<u8>)> {
     let mut library = Library::new("doorport_tiler");
     let mut netlist = Netlist::default();
     let mut gds = Vec::new();
     let mut spice = Vec::new();
-    for cell in regfile::cells().into_iter().chain(guard_ring::example_cells()) {
+    let block = regfile::block::Block::new(words).expect("words checked by the parser");
+    let cells = regfile::cells().into_iter().chain(guard_ring::example_cells());
+    for cell in cells.chain(std::iter::once(Box::new(block) as Box<dyn Generator>)) {
         let name = cell.name();
         cell.layout(&mut library);
         cell.schematic(&mut netlist);
@@ -54,8 +57,10 @@ fn build() -> Vec<(PathBuf, Vec<u8>)> {
         gds.push((Path::new("gds").join(format!("{name}.gds")), bytes));
         spice.push((Path::new("spice").join(format!("{name}.spice")), netlist.to_spice(&name).into_bytes()));
     }
+    let lef = doorport_tiler::lef::block_lef(&library, &block.name(), &block.lef_ports()).expect("block LEF");
     let mut files = gds;
     files.extend(spice);
+    files.push((Path::new("lef").join(format!("{}.lef", block.name())), lef.into_bytes()));
     files
 }
 
@@ -88,9 +93,8 @@ fn main() -> ExitCode {
         }
     };
 
-    // The words are checked now and used once the tiler builds the block.
-    let Block::Regfile { words: _, out } = cli.block;
-    match write(&out, build()) {
+    let Block::Regfile { words, out } = cli.block;
+    match write(&out, build(words as usize)) {
         Ok(()) => ExitCode::SUCCESS,
         Err(message) => {
             eprintln!("doorport-tiler: {message}");

@@ -7,7 +7,7 @@ use common::Scratch;
 
 const BINARY: &str = env!("CARGO_BIN_EXE_doorport-tiler");
 
-const EXPECTED: [&str; 30] = [
+const LEAVES: [&str; 30] = [
     "gds/guard_ring_empty.gds",
     "gds/guard_ring_nfet.gds",
     "gds/regfile_address_latch.gds",
@@ -39,6 +39,16 @@ const EXPECTED: [&str; 30] = [
     "spice/regfile_write_driver.spice",
     "spice/regfile_wwl_driver.spice",
 ];
+
+/// Every file of a run: the leaf cells' views and the block's GDS, SPICE and LEF, in the order files_under gives.
+fn expected(words: &str) -> Vec<String> {
+    let mut all: Vec<String> = LEAVES.iter().map(|name| name.to_string()).collect();
+    for (folder, extension) in [("gds", "gds"), ("lef", "lef"), ("spice", "spice")] {
+        all.push(format!("{folder}/regfile_{words}x8.{extension}"));
+    }
+    all.sort();
+    all
+}
 
 fn run(args: &[&str]) -> Output {
     Command::new(BINARY).args(args).output().expect("binary runs")
@@ -100,9 +110,9 @@ fn writes_gds_and_spice() {
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     assert!(output.stderr.is_empty(), "{}", String::from_utf8_lossy(&output.stderr));
 
-    assert_eq!(names(&files_under(&out)), EXPECTED);
-    for name in EXPECTED {
-        let bytes = std::fs::read(out.join(name)).unwrap();
+    assert_eq!(names(&files_under(&out)), expected("8"));
+    for name in expected("8") {
+        let bytes = std::fs::read(out.join(&name)).unwrap();
         assert!(!bytes.is_empty(), "{name} is empty");
     }
     let spice = std::fs::read_to_string(out.join("spice/regfile_bitcell.spice")).unwrap();
@@ -190,7 +200,7 @@ fn both_ends_of_the_words_range_build() {
         let out = scratch.path().join("build");
         let output = run_into(&out, &["regfile", "--words", words]);
         assert!(output.status.success(), "{words}: {}", String::from_utf8_lossy(&output.stderr));
-        assert_eq!(names(&files_under(&out)), EXPECTED);
+        assert_eq!(names(&files_under(&out)), expected(words));
     }
 }
 
@@ -264,7 +274,7 @@ fn two_runs_give_the_same_bytes() {
     }
 
     let files = files_under(&first);
-    assert_eq!(names(&files), EXPECTED);
+    assert_eq!(names(&files), expected("8"));
     assert_eq!(files_under(&second), files);
     for file in &files {
         let a = std::fs::read(first.join(file)).unwrap();

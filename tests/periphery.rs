@@ -7,6 +7,7 @@ use doorport_tiler::regfile::precharge::Precharge;
 use doorport_tiler::regfile::rwl_driver::RwlDriver;
 use doorport_tiler::regfile::sense::Sense;
 use doorport_tiler::tech::Layer;
+use doorport_tiler::tech::rules::MET2_SPACE;
 
 const RAIL: i64 = 295;
 
@@ -132,6 +133,11 @@ fn column_cells_stack_under_the_array() {
     assert_eq!((upper.rect.x0, upper.rect.x1), (lower.rect.x0, lower.rect.x1));
     assert_eq!(upper.rect.y0, 0);
     assert_eq!(lower.rect.y1, sense_top);
+
+    // and stops short of the array's WBLB, which comes down on the same track
+    let wblb = bitcell_pin("WBLB").rect;
+    assert!(upper.rect.x0 < wblb.x1 && wblb.x0 < upper.rect.x1);
+    assert!(precharge_top - upper.rect.y1 >= MET2_SPACE, "SO meets WBLB at the array's edge");
 
     // clocks along the row of columns
     for (cell, pins, net) in

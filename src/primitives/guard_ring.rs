@@ -148,6 +148,13 @@ impl GuardRing {
     /// its own shapes clear of the ring. The psdm reaches an implant enclosure past both edges,
     /// and the bottom side's met1 is the port of `net`.
     pub fn draw(&self, cell: &mut Cell, inside: Rect, net: &str) -> Rect {
+        let outer = self.draw_ring(cell, inside);
+        cell.port(Layer::Met1, net, self.sides(inside)[0]);
+        outer
+    }
+
+    /// The ring alone, for a caller that ties it to its net itself.
+    pub fn draw_ring(&self, cell: &mut Cell, inside: Rect) -> Rect {
         assert!(
             inside.width() >= MIN_INSIDE && inside.height() >= MIN_INSIDE,
             "{}: a guard ring around {inside:?} leaves its psdm less than {IMPLANT_SPACE} nm of hole",
@@ -170,7 +177,6 @@ impl GuardRing {
                 cell.rect(Layer::Mcon, cut);
             }
         }
-        cell.port(Layer::Met1, net, sides[0]);
         self.outer(inside)
     }
 }

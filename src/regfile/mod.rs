@@ -4,6 +4,7 @@ pub mod address_latch;
 mod and_gate;
 pub mod array;
 pub mod bitcell;
+pub mod block;
 pub mod clock_buffer;
 pub mod data_flop;
 pub mod late_clock;

@@ -14,6 +14,9 @@ const RAIL_MCON_INSET: Coord = 95;
 
 // pins that meet the bitcell column and the sense cell
 const SO_LINE: (Coord, Coord) = (2200, 2460);
+
+// SO stops short of the top edge, because the array's WBLB comes down on the same track.
+pub const SO_CLEAR: Coord = 500;
 const RBL_LINE: (Coord, Coord) = (3570, 3830);
 
 // The keeper's VDD contact sits right over the well tap, so that one li column serves both.
@@ -178,7 +181,7 @@ fn keeper_contact(cell: &mut Cell, s: &Strips, plan: &Floorplan) {
     let run = Rect::new(landing.x0.min(via_pad.x0), landing.y0, landing.x1.max(via_pad.x1), landing.y1);
     cell.rect(Layer::Met1, run);
 
-    let line = Rect::new(SO_LINE.0, 0, SO_LINE.1, plan.height);
+    let line = Rect::new(SO_LINE.0, 0, SO_LINE.1, plan.height - SO_CLEAR);
     cell.rect(Layer::Met2, line);
     cell.port(Layer::Met2, Port::So, line);
 }
@@ -281,7 +284,7 @@ mod tests {
             let cell = draw(&p);
             let height = cell.outline.unwrap().height();
             assert_eq!(pin(&cell, Port::Rbl), (Layer::Met2, Rect::new(3570, 0, 3830, height)));
-            assert_eq!(pin(&cell, Port::So), (Layer::Met2, Rect::new(2200, 0, 2460, height)));
+            assert_eq!(pin(&cell, Port::So), (Layer::Met2, Rect::new(2200, 0, 2460, height - SO_CLEAR)));
             assert_eq!(pin(&cell, Port::Vdd), (Layer::Met1, Rect::new(0, 0, WIDTH, RAIL)));
             assert_eq!(pin(&cell, Port::Vss), (Layer::Met1, Rect::new(0, height - RAIL, WIDTH, height)));
             let (layer, ck) = pin(&cell, Port::Ck);

@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""Bits read and stored wrong, and the read time of cycle 2, from the waveforms of tb/regfile/smoke.sp."""
+
+import argparse
+import bisect
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "readpath"))
+from readpath import WaveError, Waves, clock_edges, supply  # noqa: E402
+
+WORDS = range(8)
+BITS = range(8)
+
+# inputs of each cycle and the words preset by smoke.sp
+CYCLES = [
+    {"we": 1, "waddr": 3, "wdata": 0xA5, "raddr": 6},
+    {"we": 0, "waddr": 6, "wdata": 0x00, "raddr": 3},
+]
+STORED = {3: 0x5A, 6: 0x5A}
+
+# a node counts as 1 above nine tenths of VDD and as 0 below a tenth
+FULL = 0.9
+
+# RDATA is taken this long before the next rising edge of CLK, ahead of the clock buffer
+AHEAD = 50e-12
+
+
+def words_before(cycle):
+    """Each word after the writes of the cycles ahead of the given one."""
+    words = {word: STORED.get(word, 0) for word in WORDS}
+    for values in CYCLES[:cycle]:
+        if values["we"]:
+            words[values["waddr"]] = values["wdata"]
+    return words
+
+
+def level_at(waves, name, at):
+    """The value of a column at the given time, between the rows around it."""
+    values, time = waves[name], waves.time
+    if not time[0] <= at <= time[-1]:
+        raise WaveError(f"{name}: {at * 1e9:.3f} ns is outside the run")
+    index = bisect.bisect_left(time, at)
+    if time[index] == at:
+        return values[index]
+    t0, t1, v0, v1 = time[index - 1], time[index], values[index - 1], values[index]
+    return v0 + (v1 - v0) * (at - t0) / (t1 - t0)
+
+
+def holds(level, bit, vdd):
+    return level >= FULL * vdd if bit else level <= (1 - FULL) * vdd
+
+
+def cycle_windows(waves, vdd):
+    """Start and end of each cycle: its rising edge of CLK, and the next one or the end of the run."""
+    edges = clock_edges(waves, vdd)
+    if len(edges) != len(CYCLES):
+        raise WaveError(f"CLK rises {len(edges)} times, and the deck has {len(CYCLES)} cycles")
+    rises = [rise for rise, _ in edges]
+    return list(zip(rises, rises[1:] + [waves.time[-1]]))
+
+
+def read_failures(waves, vdd):
+    """RDATA bits at the wrong level at the end of each cycle, as text."""
+    found = []
+    for cycle, (_, stop) in enumerate(cycle_windows(waves, vdd)):
+        word = CYCLES[cycle]["raddr"]
+        value = words_before(cycle)[word]
+        for bit in BITS:
+            level = level_at(waves, f"v(rdata{bit})", stop - AHEAD)
+            if not holds(level, value >> bit & 1, vdd):
+                found.append(f"cycle {cycle + 1}: RDATA{bit} is {level:.3f} V reading word {word}, which holds {value:#04x}")
+    return found
+
+
+def stored_failures(waves, vdd):
+    """Bits whose Q or QB ends at the wrong level, as text, one line a bit."""
+    found = []
+    for word, value in words_before(len(CYCLES)).items():
+        for bit in BITS:
+            wanted = value >> bit & 1
+            q = waves[f"v(xblock.xbit_{word}_{bit}.q)"][-1]
+            qb = waves[f"v(xblock.xbit_{word}_{bit}.qb)"][-1]
+            if not (holds(q, wanted, vdd) and holds(qb, 1 - wanted, vdd)):
+                found.append(f"word {word} bit {bit} ends with Q at {q:.3f} V and QB at {qb:.3f} V and should hold {wanted}")
+    return found
+
+
+def read_time(waves, vdd):
+    """From CLK at half VDD to the last crossing of half VDD by any RDATA bit in the last cycle, in seconds."""
+    start, stop = cycle_windows(waves, vdd)[-1]
+    crossings = [waves.last_crossing(f"v(rdata{bit})", vdd / 2, rising, start, stop) for bit in BITS for rising in (True, False)]
+    found = [at for at in crossings if at is not None]
+    if not found:
+        raise WaveError(f"no RDATA bit crosses half VDD in cycle {len(CYCLES)}")
+    return max(found) - start
+
+
+def report(waves, vdd):
+    reads = read_failures(waves, vdd)
+    stores = stored_failures(waves, vdd)
+    read = read_time(waves, vdd)
+    lines = [f"# {line}" for line in reads + stores]
+    lines += [
+        f"read_ns = {read * 1e9:.4f}",
+        f"read_errors = {len(reads)}",
+        f"stored_errors = {len(stores)}",
+        f"errors = {len(reads) + len(stores)}",
+    ]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("file", nargs="?", help="the waveforms (default: smoke.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
+    args = parser.parse_args(argv)
+    if args.file is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            parser.error("give the waveform file, or set SIGNOFF_DIR")
+        args.file = os.path.join(folder, "smoke.txt")
+
+    try:
+        lines = report(Waves(args.file), supply(args.vdd))
+    except WaveError as error:
+        print(f"smoke: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -15,12 +15,13 @@ versions served by crates.io here; `Cargo.lock` pins them.
 
 | Command | What it does |
 | --- | --- |
-| `make` | builds the crate and writes every view that exists into `build/` (`build/gds`, `build/spice`) |
+| `make` | builds the crate and writes every view that exists into `build/` (`build/gds`, `build/spice`, `build/lef`) |
 | `make test` | runs the unit and integration tests, the margin code's tests, the build, and `signoff run signoff/regfile.toml` |
 
 The front end can also be called alone, as `target/release/doorport-tiler` after the build. Its usage, as
 `--help` prints it, is `doorport-tiler regfile --words <N> --out <DIR>`. The words are checked against the
-range 4 to 16, and a run that fails leaves nothing behind in `DIR`.
+range 4 to 16, and the block of that depth (`regfile_<N>x8`) is written with every leaf cell; `make` builds
+8 words, and `make WORDS=16` another depth. A run that fails leaves nothing behind in `DIR`.
 
 `.ci/run` also runs `cargo fmt --check` (with the settings of `rustfmt.toml`) and
 `cargo clippy --all-targets -- -D warnings` ahead of `make test`.
@@ -49,7 +50,8 @@ which holds every row of the specification not met yet and every part not built 
 | `regfile_wwl_driver` | NAND of SEL and CK and the WWL driver, at the row pitch; clean in DRC, LVS and extraction |
 | `regfile_data_flop`, `regfile_write_driver` | rising-edge WDATA flop and the WBL and WBLB driver, at the column pitch; clean in DRC, LVS and extraction |
 | `guard_ring_empty`, `guard_ring_nfet` | the guard ring primitive around an empty box and around one nfet; clean in DRC (the empty ring has no LVS, see `signoff/pending`) |
-| `regfile_8x8`, residue stage | not built yet, see `signoff/pending` |
+| `regfile_8x8` | the tiled block with its guard ring, pins and LEF (`views/regfile_8x8.lef`); clean in DRC, LVS, extraction and the LEF check; its benches are not built yet, see `signoff/pending` |
+| residue stage | not built yet, see `signoff/pending` |
 
 Design notes are in `doc/`: the bitcell (`doc/bitcell.rst`), the register file's operation, clocking rules and
 timing figures (`doc/regfile.rst`), the read path and its budget (`doc/read_path.rst`), the write and address

@@ -1,5 +1,7 @@
 """Piecewise-linear stand-ins for simulated waveforms, shared by the tests of the bench scripts."""
 
+from pathlib import Path
+
 VDD = 1.2
 EDGE = 50e-12
 
@@ -34,3 +36,17 @@ class Signal:
             if t0 <= time <= t1:
                 return v0 + (v1 - v0) * (time - t0) / (t1 - t0) if t1 > t0 else v1
         return points[-1][1]
+
+
+def write_table(path, signals, stop, step, bad_row=None):
+    """The signals sampled every step up to stop, as wrdata writes them with a header; bad_row gets a stray field."""
+    names = list(signals)
+    lines = [" ".join(["time"] + names)]
+    for k in range(int(stop / step) + 1):
+        time = k * step
+        row = " ".join([f"{time:.6e}"] + [f"{signals[name](time):.6f}" for name in names])
+        if k == bad_row:
+            row = row.replace(" ", " x", 1)
+        lines.append(row)
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path

@@ -17,7 +17,7 @@ smoke = importlib.import_module("smoke")
 from readpath import WaveError, Waves  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "tests"))
-from pwl import VDD, Signal  # noqa: E402
+from pwl import VDD, Signal, write_table  # noqa: E402
 
 NS = 1e-9
 PS = 1e-12
@@ -69,17 +69,7 @@ class Run:
         return {name: signal for name, signal in out.items() if name not in self.drop}
 
     def write(self, path):
-        signals = self.signals()
-        names = list(signals)
-        lines = [" ".join(["time"] + names)]
-        for k in range(int(self.STOP / STEP) + 1):
-            time = k * STEP
-            row = " ".join([f"{time:.6e}"] + [f"{signals[name](time):.6f}" for name in names])
-            if k == self.bad_row:
-                row = row.replace(" ", " x", 1)
-            lines.append(row)
-        Path(path).write_text("\n".join(lines) + "\n")
-        return path
+        return write_table(path, self.signals(), self.STOP, STEP, self.bad_row)
 
 
 class Case(unittest.TestCase):

@@ -2,12 +2,11 @@
 """Edge margins of the address latches and the decode check, from the waveforms of tb/decode/decode.sp."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "readpath"))
-from readpath import WaveError, Waves, clock_edges, supply  # noqa: E402
+from readpath import WaveError, Waves, clock_edges, post_arguments, supply  # noqa: E402
 
 ROWS = range(8)
 
@@ -190,15 +189,8 @@ def report(waves, vdd, order):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("file", nargs="?", help="the waveforms (default: decode.txt in $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
     parser.add_argument("--order", type=int, choices=(0, 1), default=0, help="order of the deck's inputs")
-    args = parser.parse_args(argv)
-    if args.file is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            parser.error("give the waveform file, or set SIGNOFF_DIR")
-        args.file = os.path.join(folder, "decode.txt")
+    args = post_arguments(parser, argv, "decode.txt")
 
     try:
         lines = report(Waves(args.file), supply(args.vdd), args.order)

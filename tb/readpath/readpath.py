@@ -262,16 +262,21 @@ def supply(given):
         raise WaveError(f"SIGNOFF_VDD is {text!r}, not a number") from None
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("file", nargs="?", help="the waveforms (default: readpath.txt in $SIGNOFF_DIR)")
+def post_arguments(parser, argv, default):
+    """The parsed arguments, with the waveform file defaulting to `default` in $SIGNOFF_DIR."""
+    parser.add_argument("file", nargs="?", help=f"the waveforms (default: {default} in $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
     if args.file is None:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             parser.error("give the waveform file, or set SIGNOFF_DIR")
-        args.file = os.path.join(folder, "readpath.txt")
+        args.file = os.path.join(folder, default)
+    return args
+
+
+def main(argv=None):
+    args = post_arguments(argparse.ArgumentParser(description=__doc__), argv, "readpath.txt")
 
     try:
         lines = report(measure(Waves(args.file), supply(args.vdd)))

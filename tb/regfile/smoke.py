@@ -3,12 +3,11 @@
 
 import argparse
 import bisect
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "readpath"))
-from readpath import WaveError, Waves, clock_edges, supply  # noqa: E402
+from readpath import WaveError, Waves, clock_edges, post_arguments, supply  # noqa: E402
 
 WORDS = range(8)
 BITS = range(8)
@@ -112,15 +111,7 @@ def report(waves, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("file", nargs="?", help="the waveforms (default: smoke.txt in $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
-    args = parser.parse_args(argv)
-    if args.file is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            parser.error("give the waveform file, or set SIGNOFF_DIR")
-        args.file = os.path.join(folder, "smoke.txt")
+    args = post_arguments(argparse.ArgumentParser(description=__doc__), argv, "smoke.txt")
 
     try:
         lines = report(Waves(args.file), supply(args.vdd))

@@ -153,28 +153,27 @@ impl Drawing {
         transform
     }
 
+    /// A square cut with a pad on the layer below (wider along x) and a square pad on the layer above.
+    fn via(&mut self, at: Point, cut: (Layer, Coord), lower: (Layer, Coord, Coord), upper: (Layer, Coord)) {
+        let rect = Rect::from_center(snap(at), cut.1, cut.1);
+        self.cell.rect(cut.0, rect);
+        self.cell.rect(lower.0, rect.expand_xy(lower.1, lower.2));
+        self.cell.rect(upper.0, rect.expand(upper.1));
+    }
+
     fn via1(&mut self, at: Point) {
-        let at = snap(at);
-        let cut = Rect::from_center(at, VIA1, VIA1);
-        self.cell.rect(Layer::Via1, cut);
-        self.cell.rect(Layer::Met1, cut.expand_xy(MET1_VIA1_ENCLOSURE_ONE, MET1_VIA1_ENCLOSURE));
-        self.cell.rect(Layer::Met2, cut.expand(MET2_VIA1_ENCLOSURE_ONE));
+        let met1 = (Layer::Met1, MET1_VIA1_ENCLOSURE_ONE, MET1_VIA1_ENCLOSURE);
+        self.via(at, (Layer::Via1, VIA1), met1, (Layer::Met2, MET2_VIA1_ENCLOSURE_ONE));
     }
 
     fn via2(&mut self, at: Point) {
-        let at = snap(at);
-        let cut = Rect::from_center(at, VIA2, VIA2);
-        self.cell.rect(Layer::Via2, cut);
-        self.cell.rect(Layer::Met2, cut.expand(MET2_VIA2_ENCLOSURE_ONE));
-        self.cell.rect(Layer::Met3, cut.expand(MET3_VIA2_ENCLOSURE));
+        let met2 = (Layer::Met2, MET2_VIA2_ENCLOSURE_ONE, MET2_VIA2_ENCLOSURE_ONE);
+        self.via(at, (Layer::Via2, VIA2), met2, (Layer::Met3, MET3_VIA2_ENCLOSURE));
     }
 
     fn via3(&mut self, at: Point) {
-        let at = snap(at);
-        let cut = Rect::from_center(at, VIA3, VIA3);
-        self.cell.rect(Layer::Via3, cut);
-        self.cell.rect(Layer::Met3, cut.expand(MET3_VIA3_ENCLOSURE_ONE));
-        self.cell.rect(Layer::Met4, cut.expand(MET4_VIA3_ENCLOSURE));
+        let met3 = (Layer::Met3, MET3_VIA3_ENCLOSURE_ONE, MET3_VIA3_ENCLOSURE_ONE);
+        self.via(at, (Layer::Via3, VIA3), met3, (Layer::Met4, MET4_VIA3_ENCLOSURE));
     }
 
     /// met3 to met2 with a pad big enough for met3's least area

@@ -5,6 +5,7 @@ use crate::generator::Generator;
 use crate::geometry::{Coord, Orientation, Point, Rect, Transform};
 use crate::layout::{Cell, Library, Pin};
 use crate::primitives::guard_ring::GuardRing;
+use crate::regfile::row_cell::RAIL;
 use crate::regfile::{
     address_latch, bitcell, clock_buffer, data_flop, late_clock, precharge, predecoder, row_decoder, rwl_driver, sense,
     write_driver, wwl_driver,
@@ -39,6 +40,7 @@ const INPUT_B: Band = (515, 400, 630);
 const INPUT_C: Band = (2200, 2100, 2300);
 const LATCH_Q: Band = (1350, 1220, 1480);
 const LATCH_QB: Band = (2285, 2170, 2400);
+const SELECT: Band = (1250, 1100, 1400);
 const MID_ROW: Coord = 1350;
 
 // met4 supply lines across the block, in the late clock's row and on its lower edge
@@ -298,10 +300,7 @@ fn half_plan(block: &Block, leaves: &Leaves, side: Side) -> HalfPlan {
 
     let mut input_nets =
         vec![side.address(1, true), side.address(1, false), side.address(0, true), side.address(0, false)];
-    input_nets.push(match side {
-        Side::Read => "VDD".to_string(),
-        Side::Write => WRITE_ENABLE.to_string(),
-    });
+    input_nets.push(side.predecoder_enable().to_string());
     if bits == 4 {
         for bit in [3, 2] {
             input_nets.push(side.address(bit, true));
@@ -377,7 +376,7 @@ fn draw_half(drawing: &mut Drawing, leaves: &Leaves, block: &Block, side: Side, 
 
         let select = t_decoder.apply_rect(&decoder.pin("SEL"));
         let input = t_driver.apply_rect(&driver.pin("SEL"));
-        let (_, b0, b1) = band_y(row, (0, 1100, 1400));
+        let (_, b0, b1) = band_y(row, SELECT);
         drawing.met(Layer::Met2, Rect::new(select.x0.min(input.x0), b0, select.x1.max(input.x1), b1));
 
         let a = t_decoder.apply_rect(&decoder.pin("A"));
@@ -394,10 +393,7 @@ fn draw_half(drawing: &mut Drawing, leaves: &Leaves, block: &Block, side: Side, 
 
     // predecoders, and for 4 address bits the upper lines' gates above them
     let mut inputs = Channel::new(&plan.input_nets, &frame, plan.inputs_left);
-    let third = match side {
-        Side::Read => "VDD".to_string(),
-        Side::Write => WRITE_ENABLE.to_string(),
-    };
+    let third = side.predecoder_enable().to_string();
     let mut gates = Vec::new();
     for line in 0..4 {
         let inputs = vec![
@@ -443,7 +439,7 @@ fn draw_half(drawing: &mut Drawing, leaves: &Leaves, block: &Block, side: Side, 
 
         // rails across the main channel to the row decoder
         let right = plan.predecoder_left + leaf.size.width();
-        for (y0, y1) in [(row * H, row * H + 295), ((row + 1) * H - 295, (row + 1) * H)] {
+        for (y0, y1) in [(row * H, row * H + RAIL), ((row + 1) * H - RAIL, (row + 1) * H)] {
             drawing.met(Layer::Met1, frame.rect(Rect::new(right, y0, plan.decoder_left, y1)));
         }
     }
@@ -462,7 +458,8 @@ fn draw_half(drawing: &mut Drawing, leaves: &Leaves, block: &Block, side: Side, 
         latch_rows.push(row);
         let t = drawing.place(leaves, address_latch::NAME, name, frame.row(plan.latch_left, row));
 
-        drawing.met(Layer::Met2, t.apply_rect(&Rect::new(13990, 1850, 14130, 2400)));
+        let qb_pin = latch.pin("QB");
+        drawing.met(Layer::Met2, t.apply_rect(&Rect::new(qb_pin.x0, qb_pin.y1, qb_pin.x1, LATCH_QB.2)));
         for (net, strip_pin, band) in [(q, "Q", LATCH_Q), (qb, "QB", LATCH_QB)] {
             let strip = t.apply_rect(&latch.pin(strip_pin));
             let band = band_y(row, band);
@@ -656,8 +653,8 @@ pub fn build(block: &Block, library: &mut Library) -> (Cell, Floorplan) {
     for boundary in 0..=words {
         let net = if boundary % 2 == 0 { "VSS" } else { "VDD" };
         let y = boundary * H;
-        let y0 = y - 295;
-        let y1 = if boundary == words { y } else { y + 295 };
+        let y0 = y - RAIL;
+        let y1 = if boundary == words { y } else { y + RAIL };
         rails.push((net, y0, y1));
     }
     let pre_vdd = y_of(precharge::NAME, "VDD", -pre_h);
@@ -668,7 +665,7 @@ pub fn build(block: &Block, library: &mut Library) -> (Cell, Floorplan) {
     let flop_vdd = y_of(data_flop::NAME, "VDD", flop_base);
     let flop_vss = y_of(data_flop::NAME, "VSS", flop_base);
     let mut column_rails = vec![
-        ("VSS", -295, 0),
+        ("VSS", -RAIL, 0),
         ("VDD", sense_vdd.0, pre_vdd.1),
         ("VSS", sense_vss.0, sense_vss.1),
         ("VDD", write_vdd.0, flop_vdd.1),

@@ -95,6 +95,15 @@ impl Side {
         }
     }
 
+    /// Third input of the predecoders: the latched WE on the write port, so that a write line is high only
+    /// for a write.
+    pub fn predecoder_enable(self) -> &'static str {
+        match self {
+            Side::Read => "VDD",
+            Side::Write => WRITE_ENABLE,
+        }
+    }
+
     /// Address input pin of bit `bit`.
     pub fn address_pin(self, bit: usize) -> String {
         match self {

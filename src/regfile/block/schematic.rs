@@ -70,10 +70,7 @@ fn decode(s: &mut Subckt, leaves: &Leaves, block: &Block, side: Side) {
         s.instance(&format!("{prefix}latch{bit}"), &leaves.latch, &nets);
     }
 
-    let third = match side {
-        Side::Read => "VDD".to_string(),
-        Side::Write => WRITE_ENABLE.to_string(),
-    };
+    let third = side.predecoder_enable().to_string();
     for line in 0..4 {
         let nets = [
             side.address(1, line & 2 != 0),

@@ -47,6 +47,13 @@ Measured figures
    * - Smoke run of the 8x8 block's schematic at tt (``make smoke``)
      - 59 s, one run
      - wall time of ``make smoke``
+   * - Smoke run on the extracted 8x8 block (wire resistance kept), 37 ns
+       at tt with a 50 ps step
+     - over 30 min (stopped by the sign-off's time-out) with the default
+       solver, 17 min 23 s with KLU
+     - ``signoff sim`` of the smoke bench without ``--schematic``, one
+       thread, the KLU run in a copy of the configuration with
+       ``options = "klu"`` under ``[spice]``, wall time
    * - ``signoff run signoff/regfile.toml``, 50 hold samples, one read path,
        ten keeper runs, two decode runs and 33 boundary runs, fifteen cells
      - 14 min (8 cores)
@@ -56,6 +63,10 @@ Measured figures
      - 1407 s (2 cores)
      - ``taskset -c 2,3 bash .ci/run``, wall time as it prints it, while
        another run of it held cores 0 and 1
+   * - The same, with the 8x8 block and its smoke run (commit bb7dd84)
+     - 1769 s (2 cores)
+     - ``taskset -c 0,1 bash .ci/run``, wall time as it prints it, while
+       other simulations ran on the remaining cores
 
 The first estimate of about 10 s per model load, on which R4 of the design
 review was counted, comes close only for the ``.lib`` form. The sign-off

@@ -157,6 +157,13 @@ schematic cells at tt gives 1.197 ns; of the 177 ps between them, 87 ps
 are in the bitline, where that bench adds 7.2 fF of estimated wire and
 junction to each RBL that the block's schematic does not have.
 
+The same deck was run once on the extracted block (wire resistance kept)
+at tt, in a copy of the configuration with ngspice's KLU solver, and gave
+no error and 2.044 ns from CLK to the last RDATA bit. The read path bench
+gives 1.698 ns on the extracted leaf cells at tt, so the drawn block's
+clock and wordline wiring cost about 0.35 ns more than that bench's
+estimates. The read bench of the block will measure this at ss and 85 C.
+
 Clocking rules
 --------------
 

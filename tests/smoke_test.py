@@ -40,6 +40,7 @@ class Run:
         self.qb = {}
         self.drop = set()
         self.bad_row = None
+        self.flat = False
 
     def signals(self):
         rises = [self.FIRST + k * self.PERIOD for k in range(len(smoke.CYCLES))]
@@ -63,9 +64,9 @@ class Run:
                 after = final[word] >> bit & 1
                 q = self.q.get((word, bit), after)
                 qb = self.qb.get((word, bit), 1 - after)
-                name = f"v(xblock.xbit_{word}_{bit}"
-                out[f"{name}.q)"] = Signal(VDD * before).move(rises[0] + self.WRITE, VDD * q)
-                out[f"{name}.qb)"] = Signal(VDD * (1 - before)).move(rises[0] + self.WRITE, VDD * qb)
+                name = f"v(xblock.xbit_{word}_{bit}" + ("_" if self.flat else ".")
+                out[f"{name}q)"] = Signal(VDD * before).move(rises[0] + self.WRITE, VDD * q)
+                out[f"{name}qb)"] = Signal(VDD * (1 - before)).move(rises[0] + self.WRITE, VDD * qb)
         return {name: signal for name, signal in out.items() if name not in self.drop}
 
     def write(self, path):
@@ -111,6 +112,14 @@ class Figures(Case):
             run.qb[(word, bit)] = wanted
             figures = self.figures(run)
             self.assertEqual((figures["read_errors"], figures["stored_errors"], figures["errors"]), ("0", "1", "1"))
+
+    def test_an_extracted_block_names_its_cells_flat(self):
+        run = Run()
+        run.flat = True
+        self.assertEqual(self.figures(run)["errors"], "0")
+        run.q[(3, 0)] = 0
+        run.qb[(3, 0)] = 1
+        self.assertEqual(self.figures(run)["stored_errors"], "1")
 
     def test_a_bit_with_only_qb_wrong_counts(self):
         run = Run()

@@ -73,14 +73,21 @@ def read_failures(waves, vdd):
     return found
 
 
+def cell_node(waves, word, bit, node):
+    """A bitcell's inner node, under its schematic name or the flat name of an extracted block."""
+    name = f"v(xblock.xbit_{word}_{bit}.{node})"
+    flat = f"v(xblock.xbit_{word}_{bit}_{node})"
+    return waves[flat] if flat in waves.columns and name not in waves.columns else waves[name]
+
+
 def stored_failures(waves, vdd):
     """Bits whose Q or QB ends at the wrong level, as text, one line a bit."""
     found = []
     for word, value in words_before(len(CYCLES)).items():
         for bit in BITS:
             wanted = value >> bit & 1
-            q = waves[f"v(xblock.xbit_{word}_{bit}.q)"][-1]
-            qb = waves[f"v(xblock.xbit_{word}_{bit}.qb)"][-1]
+            q = cell_node(waves, word, bit, "q")[-1]
+            qb = cell_node(waves, word, bit, "qb")[-1]
             if not (holds(q, wanted, vdd) and holds(qb, 1 - wanted, vdd)):
                 found.append(f"word {word} bit {bit} ends with Q at {q:.3f} V and QB at {qb:.3f} V and should hold {wanted}")
     return found

@@ -16,12 +16,15 @@ versions served by crates.io here; `Cargo.lock` pins them.
 | Command | What it does |
 | --- | --- |
 | `make` | builds the crate and writes every view that exists into `build/` (`build/gds`, `build/spice`, `build/lef`) |
-| `make test` | runs the unit and integration tests, the margin code's tests, the build, and `signoff run signoff/regfile.toml` |
+| `make test` | runs the unit and integration tests, the bench scripts' tests, the build, the block's schematic smoke run (`make smoke`) and `signoff run signoff/regfile.toml` |
 
 The front end can also be called alone, as `target/release/doorport-tiler` after the build. Its usage, as
 `--help` prints it, is `doorport-tiler regfile --words <N> --out <DIR>`. The words are checked against the
 range 4 to 16, and the block of that depth (`regfile_<N>x8`) is written with every leaf cell; `make` builds
 8 words, and `make WORDS=16` another depth. A run that fails leaves nothing behind in `DIR`.
+
+`make depths` runs DRC, LVS and the LEF check of the block at every depth from 4 to 16. It is not part of
+`make test`.
 
 `.ci/run` also runs `cargo fmt --check` (with the settings of `rustfmt.toml`) and
 `cargo clippy --all-targets -- -D warnings` ahead of `make test`.

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "readpath"))
-from readpath import WaveError, Waves, clock_edges, post_arguments, supply  # noqa: E402
+from readpath import WaveError, Waves, clock_edges, post_arguments, print_figures, supply  # noqa: E402
 
 ROWS = range(8)
 
@@ -192,13 +192,7 @@ def main(argv=None):
     parser.add_argument("--order", type=int, choices=(0, 1), default=0, help="order of the deck's inputs")
     args = post_arguments(parser, argv, "decode.txt")
 
-    try:
-        lines = report(Waves(args.file), supply(args.vdd), args.order)
-    except WaveError as error:
-        print(f"decode: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return print_figures("decode", lambda: report(Waves(args.file), supply(args.vdd), args.order))
 
 
 if __name__ == "__main__":

@@ -275,16 +275,21 @@ def post_arguments(parser, argv, default):
     return args
 
 
-def main(argv=None):
-    args = post_arguments(argparse.ArgumentParser(description=__doc__), argv, "readpath.txt")
-
+def print_figures(name, figures):
+    """Prints the lines that figures() gives, or the wave error on stderr; returns the exit status."""
     try:
-        lines = report(measure(Waves(args.file), supply(args.vdd)))
+        lines = figures()
     except WaveError as error:
-        print(f"readpath: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0
+
+
+def main(argv=None):
+    args = post_arguments(argparse.ArgumentParser(description=__doc__), argv, "readpath.txt")
+
+    return print_figures("readpath", lambda: report(measure(Waves(args.file), supply(args.vdd))))
 
 
 if __name__ == "__main__":

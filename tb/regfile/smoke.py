@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "readpath"))
-from readpath import WaveError, Waves, clock_edges, post_arguments, supply  # noqa: E402
+from readpath import WaveError, Waves, clock_edges, post_arguments, print_figures, supply  # noqa: E402
 
 WORDS = range(8)
 BITS = range(8)
@@ -120,13 +120,7 @@ def report(waves, vdd):
 def main(argv=None):
     args = post_arguments(argparse.ArgumentParser(description=__doc__), argv, "smoke.txt")
 
-    try:
-        lines = report(Waves(args.file), supply(args.vdd))
-    except WaveError as error:
-        print(f"smoke: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return print_figures("smoke", lambda: report(Waves(args.file), supply(args.vdd)))
 
 
 if __name__ == "__main__":

@@ -535,21 +535,7 @@ pub fn draw(block: &Block, library: &mut Library) -> Vec<Pin> {
 /// The block's cell and its floorplan; the leaf cells are added to `library`.
 pub fn build(block: &Block, library: &mut Library) -> (Cell, Floorplan) {
     let mut leaves = Leaves(BTreeMap::new());
-    let generators: Vec<Box<dyn Generator>> = vec![
-        Box::new(bitcell::Bitcell::default()),
-        Box::new(clock_buffer::ClockBuffer::default()),
-        Box::new(late_clock::LateClock::default()),
-        Box::new(address_latch::AddressLatch::default()),
-        Box::new(predecoder::Predecoder::default()),
-        Box::new(row_decoder::RowDecoder::default()),
-        Box::new(rwl_driver::RwlDriver::default()),
-        Box::new(wwl_driver::WwlDriver::default()),
-        Box::new(data_flop::DataFlop::default()),
-        Box::new(write_driver::WriteDriver::default()),
-        Box::new(precharge::Precharge::default()),
-        Box::new(sense::Sense::default()),
-    ];
-    for generator in &generators {
+    for generator in &super::leaves() {
         add_leaf(library, &mut leaves, generator.as_ref());
     }
 

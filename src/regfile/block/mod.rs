@@ -161,6 +161,28 @@ pub fn data_out(bit: usize) -> String {
     format!("RDATA[{bit}]")
 }
 
+/// The leaf cells that the block places, each with its default sizes.
+fn leaves() -> Vec<Box<dyn Generator>> {
+    use crate::regfile::{
+        address_latch, bitcell, clock_buffer, data_flop, late_clock, precharge, predecoder, row_decoder, rwl_driver,
+        sense, write_driver, wwl_driver,
+    };
+    vec![
+        Box::new(bitcell::Bitcell::default()),
+        Box::new(clock_buffer::ClockBuffer::default()),
+        Box::new(late_clock::LateClock::default()),
+        Box::new(address_latch::AddressLatch::default()),
+        Box::new(predecoder::Predecoder::default()),
+        Box::new(row_decoder::RowDecoder::default()),
+        Box::new(rwl_driver::RwlDriver::default()),
+        Box::new(wwl_driver::WwlDriver::default()),
+        Box::new(data_flop::DataFlop::default()),
+        Box::new(write_driver::WriteDriver::default()),
+        Box::new(precharge::Precharge::default()),
+        Box::new(sense::Sense::default()),
+    ]
+}
+
 impl Generator for Block {
     fn name(&self) -> String {
         format!("regfile_{}x{BITS}", self.words)

@@ -1,4 +1,6 @@
 use super::{BITS, Block, Side, WRITE_ENABLE, data_in, data_out};
+use std::collections::BTreeMap;
+
 use crate::generator::Generator;
 use crate::netlist::{Netlist, Subckt};
 use crate::regfile::{
@@ -6,42 +8,22 @@ use crate::regfile::{
     write_driver, wwl_driver,
 };
 
-fn leaf(netlist: &mut Netlist, cell: &dyn Generator) -> Subckt {
-    cell.schematic(netlist);
-    netlist.subckt(&cell.name()).expect("leaf subcircuit").clone()
-}
-
-struct Leaves {
-    bitcell: Subckt,
-    clock: Subckt,
-    late: Subckt,
-    latch: Subckt,
-    predecoder: Subckt,
-    row_decoder: Subckt,
-    rwl_driver: Subckt,
-    wwl_driver: Subckt,
-    flop: Subckt,
-    write_driver: Subckt,
-    precharge: Subckt,
-    sense: Subckt,
-}
+/// Every leaf subcircuit by name, added to `netlist` on the way.
+struct Leaves(BTreeMap<String, Subckt>);
 
 impl Leaves {
     fn new(netlist: &mut Netlist) -> Leaves {
-        Leaves {
-            bitcell: leaf(netlist, &bitcell::Bitcell::default()),
-            clock: leaf(netlist, &clock_buffer::ClockBuffer::default()),
-            late: leaf(netlist, &late_clock::LateClock::default()),
-            latch: leaf(netlist, &address_latch::AddressLatch::default()),
-            predecoder: leaf(netlist, &predecoder::Predecoder::default()),
-            row_decoder: leaf(netlist, &row_decoder::RowDecoder::default()),
-            rwl_driver: leaf(netlist, &rwl_driver::RwlDriver::default()),
-            wwl_driver: leaf(netlist, &wwl_driver::WwlDriver::default()),
-            flop: leaf(netlist, &data_flop::DataFlop::default()),
-            write_driver: leaf(netlist, &write_driver::WriteDriver::default()),
-            precharge: leaf(netlist, &precharge::Precharge::default()),
-            sense: leaf(netlist, &sense::Sense::default()),
+        let mut found = BTreeMap::new();
+        for cell in super::leaves() {
+            cell.schematic(netlist);
+            let subckt = netlist.subckt(&cell.name()).expect("leaf subcircuit").clone();
+            found.insert(cell.name(), subckt);
         }
+        Leaves(found)
+    }
+
+    fn get(&self, name: &str) -> &Subckt {
+        &self.0[name]
     }
 }
 
@@ -51,9 +33,13 @@ fn decode(s: &mut Subckt, leaves: &Leaves, block: &Block, side: Side) {
     let prefix = side.instance_prefix();
     let (ckl, cklb) = (side.late_clock(), side.late_clock_bar());
 
-    s.instance(&format!("{prefix}late"), &leaves.late, &["CKB", &ckl, &cklb, "VDD", "VSS"]);
+    s.instance(&format!("{prefix}late"), leaves.get(late_clock::NAME), &["CKB", &ckl, &cklb, "VDD", "VSS"]);
     if side == Side::Write {
-        s.instance("we_latch", &leaves.latch, &["WE", "CK", "CKB", &ckl, &cklb, WRITE_ENABLE, "WE_QB", "VDD", "VSS"]);
+        s.instance(
+            "we_latch",
+            leaves.get(address_latch::NAME),
+            &["WE", "CK", "CKB", &ckl, &cklb, WRITE_ENABLE, "WE_QB", "VDD", "VSS"],
+        );
     }
     for bit in 0..bits {
         let nets = [
@@ -67,7 +53,7 @@ fn decode(s: &mut Subckt, leaves: &Leaves, block: &Block, side: Side) {
             "VDD".to_string(),
             "VSS".to_string(),
         ];
-        s.instance(&format!("{prefix}latch{bit}"), &leaves.latch, &nets);
+        s.instance(&format!("{prefix}latch{bit}"), leaves.get(address_latch::NAME), &nets);
     }
 
     let third = side.predecoder_enable().to_string();
@@ -80,7 +66,7 @@ fn decode(s: &mut Subckt, leaves: &Leaves, block: &Block, side: Side) {
             "VDD".to_string(),
             "VSS".to_string(),
         ];
-        s.instance(&format!("{prefix}pre{line}"), &leaves.predecoder, &nets);
+        s.instance(&format!("{prefix}pre{line}"), leaves.get(predecoder::NAME), &nets);
     }
     if bits == 4 {
         for line in 0..block.high_lines() {
@@ -91,17 +77,21 @@ fn decode(s: &mut Subckt, leaves: &Leaves, block: &Block, side: Side) {
                 "VDD".to_string(),
                 "VSS".to_string(),
             ];
-            s.instance(&format!("{prefix}high{line}"), &leaves.row_decoder, &nets);
+            s.instance(&format!("{prefix}high{line}"), leaves.get(row_decoder::NAME), &nets);
         }
     }
 
     let driver = match side {
-        Side::Read => &leaves.rwl_driver,
-        Side::Write => &leaves.wwl_driver,
+        Side::Read => leaves.get(rwl_driver::NAME),
+        Side::Write => leaves.get(wwl_driver::NAME),
     };
     for row in 0..block.words() {
         let nets = [side.low_line(row % 4), side.high_line(block, row / 4), side.select(row)];
-        s.instance(&format!("{prefix}dec{row}"), &leaves.row_decoder, &[&nets[0], &nets[1], &nets[2], "VDD", "VSS"]);
+        s.instance(
+            &format!("{prefix}dec{row}"),
+            leaves.get(row_decoder::NAME),
+            &[&nets[0], &nets[1], &nets[2], "VDD", "VSS"],
+        );
         let nets = [side.select(row), "CK".to_string(), side.wordline(row), "VDD".to_string(), "VSS".to_string()];
         s.instance(&format!("{prefix}wl{row}"), driver, &nets);
     }
@@ -111,7 +101,7 @@ pub fn schematic(block: &Block, netlist: &mut Netlist) {
     let leaves = Leaves::new(netlist);
     let mut s = Subckt::new(block.name(), &block.ports());
 
-    s.instance("clock", &leaves.clock, &["CLK", "CK", "CKB", "VDD", "VSS"]);
+    s.instance("clock", leaves.get(clock_buffer::NAME), &["CLK", "CK", "CKB", "VDD", "VSS"]);
     decode(&mut s, &leaves, block, Side::Read);
     decode(&mut s, &leaves, block, Side::Write);
 
@@ -126,18 +116,22 @@ pub fn schematic(block: &Block, netlist: &mut Netlist) {
                 "VDD".to_string(),
                 "VSS".to_string(),
             ];
-            s.instance(&format!("bit_{row}_{bit}"), &leaves.bitcell, &nets);
+            s.instance(&format!("bit_{row}_{bit}"), leaves.get(bitcell::NAME), &nets);
         }
     }
 
     for bit in 0..BITS {
         let (wbl, wblb, rbl) = (format!("WBL{bit}"), format!("WBLB{bit}"), format!("RBL{bit}"));
         let (data, so) = (format!("WD{bit}"), format!("SO{bit}"));
-        s.instance(&format!("flop{bit}"), &leaves.flop, &[&data_in(bit), "CK", "CKB", &data, "VDD", "VSS"]);
-        s.instance(&format!("write{bit}"), &leaves.write_driver, &[&data, &wbl, &wblb, "VDD", "VSS"]);
-        s.instance(&format!("precharge{bit}"), &leaves.precharge, &[&rbl, "CK", &so, "VDD", "VSS"]);
+        s.instance(
+            &format!("flop{bit}"),
+            leaves.get(data_flop::NAME),
+            &[&data_in(bit), "CK", "CKB", &data, "VDD", "VSS"],
+        );
+        s.instance(&format!("write{bit}"), leaves.get(write_driver::NAME), &[&data, &wbl, &wblb, "VDD", "VSS"]);
+        s.instance(&format!("precharge{bit}"), leaves.get(precharge::NAME), &[&rbl, "CK", &so, "VDD", "VSS"]);
         let nets = [rbl.as_str(), "CK", "CKB", &so, &data_out(bit), "VDD", "VSS"];
-        s.instance(&format!("sense{bit}"), &leaves.sense, &nets);
+        s.instance(&format!("sense{bit}"), leaves.get(sense::NAME), &nets);
     }
     netlist.add(s);
 }

@@ -14,10 +14,10 @@ const RAIL_MCON_INSET: Coord = 95;
 
 // pins that meet the bitcell column and the sense cell
 const SO_LINE: (Coord, Coord) = (2200, 2460);
+const RBL_LINE: (Coord, Coord) = (3570, 3830);
 
 // SO stops short of the top edge, because the array's WBLB comes down on the same track.
-pub const SO_CLEAR: Coord = 500;
-const RBL_LINE: (Coord, Coord) = (3570, 3830);
+const SO_CLEAR: Coord = 500;
 
 // The keeper's VDD contact sits right over the well tap, so that one li column serves both.
 const STRIP_X: Coord = 260;

@@ -2,6 +2,7 @@
 """Edge margins of the address latches and the decode check, from the waveforms of tb/decode/decode.sp."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -189,8 +190,16 @@ def report(waves, vdd, order):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--order", type=int, choices=(0, 1), default=0, help="order of the deck's inputs")
+    parser.add_argument("--order", type=int, choices=(0, 1), help="order of the deck's inputs (default: $SIGNOFF_ORDER, else 0)")
     args = post_arguments(parser, argv, "decode.txt")
+    if args.order is None:
+        text = os.environ.get("SIGNOFF_ORDER", "0")
+        try:
+            args.order = int(float(text))
+        except ValueError:
+            parser.error(f"SIGNOFF_ORDER is {text!r}, not 0 or 1")
+        if args.order not in (0, 1) or float(text) != args.order:
+            parser.error(f"SIGNOFF_ORDER is {text!r}, not 0 or 1")
 
     return print_figures("decode", lambda: report(Waves(args.file), supply(args.vdd), args.order))
 

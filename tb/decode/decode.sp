@@ -10,12 +10,12 @@
 * Values A are WE 1, WADDR 0, WDATA 1, RADDR 5, and values B are WE 0, WADDR 7, WDATA 0, RADDR 2, so every
 * address bit moves. The inputs go from A to B with order 0 and from B to A with order 1.
 .param order=0
-.param first_we={vdd * (1 - order)} second_we={vdd * order}
-.param first_waddr={vdd * order} second_waddr={vdd * (1 - order)}
-.param first_wdata={vdd * (1 - order)} second_wdata={vdd * order}
-.param first_raddr0={vdd * (1 - order)} second_raddr0={vdd * order}
-.param first_raddr1={vdd * order} second_raddr1={vdd * (1 - order)}
-.param first_raddr2={vdd * (1 - order)} second_raddr2={vdd * order}
+.param first_we={(1 - order) * vdd} second_we={order * vdd}
+.param first_waddr={order * vdd} second_waddr={(1 - order) * vdd}
+.param first_wdata={(1 - order) * vdd} second_wdata={order * vdd}
+.param first_raddr0={(1 - order) * vdd} second_raddr0={order * vdd}
+.param first_raddr1={order * vdd} second_raddr1={(1 - order) * vdd}
+.param first_raddr2={(1 - order) * vdd} second_raddr2={order * vdd}
 
 * Schematic cells have no wire, so the capacitors below add it; cells_drawn is 0 on schematics and 1 on
 * extracted cells. The deck gives it no default, so a run that leaves it out stops with an error.
@@ -114,6 +114,10 @@ cpw3 pw3 0 5f
 cwbl wbl 0 {5f * (1 - cells_drawn)}
 cwblb wblb 0 {5f * (1 - cells_drawn)}
 crbl rbl 0 {7.2f * (1 - cells_drawn)}
+
+* The data flop starts from the value that the second cycle writes, so WBL moves in both cycles whatever
+* the operating point would have left in the slave.
+.ic v(xflop.s)={second_wdata} v(xflop.sb)={first_wdata}
 
 * stored data: every word 0 except word 5, which holds a 1
 .ic v(xrow0.xbit.q)=0 v(xrow1.xbit.q)=0 v(xrow2.xbit.q)=0 v(xrow3.xbit.q)=0

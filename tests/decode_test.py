@@ -1,8 +1,11 @@
 """Tests of tb/decode/decode.py and tb/decode/boundaries.py."""
 
+import contextlib
 import importlib
+import io
 import json
 import os
+import re
 import stat
 import subprocess
 import sys
@@ -10,6 +13,7 @@ import tempfile
 import textwrap
 import unittest
 from pathlib import Path
+from unittest import mock
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "tb" / "decode"
@@ -53,6 +57,7 @@ class Run:
         self.words = decode.words_before(order, 2)
         self.rdata = [decode.words_before(order, k)[values["raddr"]] for k, values in enumerate(self.cycles)]
         self.wbl = [1500 * PS, 1500 * PS]
+        self.wbl_start = 1 - self.cycles[0]["wdata"]
         self.drop = set()
         self.bad_row = None
 
@@ -84,7 +89,7 @@ class Run:
                 out[f"v({line}{row})"] = wordline
         for row in range(8):
             out[f"v(xrow{row}.xbit.q)"] = Signal(VDD * decode.STORED.get(row, 0)).move(rises[1] + 1 * NS, VDD * self.words.get(row, 0))
-        rdata, wbl = Signal(0), Signal(VDD * (1 - self.cycles[0]["wdata"]))
+        rdata, wbl = Signal(0), Signal(VDD * self.wbl_start)
         for k in range(2):
             rdata.move(rises[k] + 2 * NS, VDD * self.rdata[k])
             wbl.move(rises[k] + self.wbl[k], VDD * self.cycles[k]["wdata"])
@@ -103,6 +108,48 @@ class Case(unittest.TestCase):
 
     def waves(self, run):
         return Waves(run.write(os.path.join(self.folder.name, "decode.txt")))
+
+    def main(self, path, *args, order=None):
+        """Exit status and printed lines of decode.py on path, with SIGNOFF_ORDER set to order or unset."""
+        printed = io.StringIO()
+        with mock.patch.dict(os.environ), contextlib.redirect_stdout(printed), contextlib.redirect_stderr(io.StringIO()):
+            os.environ.pop("SIGNOFF_ORDER", None)
+            if order is not None:
+                os.environ["SIGNOFF_ORDER"] = order
+            try:
+                status = decode.main([str(path), "--vdd", str(VDD), *args])
+            except SystemExit as exit:
+                status = exit.code
+        return status, printed.getvalue().splitlines()
+
+    def figures(self, run, *args):
+        status, lines = self.main(run.write(os.path.join(self.folder.name, "decode.txt")), *args)
+        self.assertEqual(status, 0)
+        return dict(line.split(" = ") for line in lines if not line.startswith("#"))
+
+
+class Figures(Case):
+    def test_every_figure_is_printed_from_the_delays(self):
+        for order in (0, 1):
+            run = Run(order=order)
+            run.wbl = [1500 * PS, 1700 * PS]
+            figures = self.figures(run, "--order", str(order))
+            expected = {"rise_margin_ps": 700 - 550, "clk_latch_closed_ps": 550, "clk_gate_open_ps": 700,
+                        "fall_margin_ps": 1650 - 1200, "clk_wordline_closed_ps": 1200, "clk_latch_open_ps": 1650,
+                        "clk_wbl_ps": 1700}
+            self.assertEqual(set(figures), set(expected) | {"errors"})
+            for name, value in expected.items():
+                self.assertAlmostEqual(float(figures[name]), value, delta=1, msg=f"order {order}: {name}")
+            self.assertEqual(figures["errors"], "0")
+
+    def test_errors_counts_every_fault(self):
+        run = Run()
+        run.pulses = [("v(rwl7)", Run.FIRST + 600 * PS, Run.FIRST + 900 * PS, 0.5),
+                      ("v(wwl3)", Run.FIRST + Run.PERIOD + 600 * PS, Run.FIRST + Run.PERIOD + 900 * PS, 0.5)]
+        status, lines = self.main(run.write(os.path.join(self.folder.name, "decode.txt")), "--order", "0")
+        self.assertEqual(status, 0)
+        self.assertEqual(len([line for line in lines if line.startswith("# cycle")]), 2, lines)
+        self.assertIn("errors = 2", lines)
 
 
 class Margins(Case):
@@ -144,6 +191,15 @@ class Margins(Case):
         waves.columns["v(cklb)"] = [VDD] * len(waves.time)
         with self.assertRaises(WaveError):
             decode.margins(waves, VDD)
+
+    def test_a_late_clock_that_rises_and_never_falls_fails(self):
+        run = Run()
+        signals = run.signals()
+        signals["v(ckl)"] = Signal(0).move(Run.FIRST + 900 * PS, VDD)
+        path = write_table(os.path.join(self.folder.name, "decode.txt"), signals, run.STOP, STEP)
+        with self.assertRaisesRegex(WaveError, "do not all move after CLK falls"):
+            decode.margins(Waves(path), VDD)
+        self.assertEqual(self.main(path, "--order", "0"), (1, []))
 
     def test_opening_takes_the_earlier_path_in_both_orders(self):
         run = Run()
@@ -233,6 +289,18 @@ class Failures(Case):
         self.assertEqual(len(found), 1)
         self.assertIn("RDATA", found[0])
 
+    def test_rdata_just_either_side_of_its_levels(self):
+        # cycle 0 reads a 1 and cycle 1 a 0; the limits are 0.9 and 0.1 of VDD
+        for levels, cycle in (([0.91, 0], None), ([0.89, 0], 0), ([1, 0.09], None), ([1, 0.11], 1)):
+            run = Run()
+            run.rdata = levels
+            found = decode.failures(self.waves(run), VDD, 0)
+            if cycle is None:
+                self.assertEqual(found, [], levels)
+            else:
+                self.assertEqual(len(found), 1, found)
+                self.assertTrue(found[0].startswith(f"cycle {cycle}: RDATA is"), found)
+
     def test_a_clean_run_in_the_other_order_has_none(self):
         self.assertEqual(decode.failures(self.waves(Run(order=1)), VDD, 1), [])
         self.assertNotEqual(decode.failures(self.waves(Run(order=1)), VDD, 0), [])
@@ -245,10 +313,20 @@ class Failures(Case):
 
 class WriteData(Case):
     def test_the_slower_wbl_edge_is_taken_in_both_orders(self):
-        for first, second in ((1500 * PS, 2500 * PS), (2500 * PS, 1500 * PS)):
-            run = Run()
-            run.wbl = [first, second]
-            self.assertAlmostEqual(decode.write_data(self.waves(run), VDD, 0), 2500 * PS, delta=STEP)
+        for order in (0, 1):
+            for first, second in ((1500 * PS, 2500 * PS), (2500 * PS, 1500 * PS)):
+                run = Run(order=order)
+                run.wbl = [first, second]
+                self.assertAlmostEqual(decode.write_data(self.waves(run), VDD, order), 2500 * PS, delta=STEP)
+
+    def test_wbl_just_either_side_of_half_vdd_before_the_first_edge(self):
+        # a cycle counts only where WBL stands at the other side of half VDD from its new value
+        for order, start, counted in ((0, 0.49, True), (0, 0.51, False), (1, 0.51, True), (1, 0.49, False)):
+            run = Run(order=order)
+            run.wbl = [2500 * PS, 1500 * PS]
+            run.wbl_start = start
+            wanted = 2500 * PS if counted else 1500 * PS
+            self.assertAlmostEqual(decode.write_data(self.waves(run), VDD, order), wanted, delta=STEP, msg=(order, start))
 
     def test_a_wbl_that_starts_at_the_new_value_counts_only_its_move(self):
         run = Run()
@@ -293,6 +371,55 @@ class BadInput(Case):
         run.STOP = 9 * NS
         with self.assertRaises(WaveError):
             decode.failures(self.waves(run), VDD, 0)
+
+
+class Deck(unittest.TestCase):
+    def inputs(self, text, order):
+        """The inputs of each cycle that the deck's first_* and second_* parameters give for the order."""
+        params = dict(re.findall(r"\b((?:first|second)_\w+)=\{([^}]*)\}", text))
+        sources = re.findall(r"(?m)^v\w+ (\w+) 0 pwl\(0 \{first_(\w+)\} .*\{second_\2\}\)$", text)
+        self.assertEqual(len(sources), 8, sources)
+        found = []
+        for cycle in ("first", "second"):
+            values = dict.fromkeys(decode.VALUES_A, 0)
+            for node, name in sources:
+                level = eval(params[f"{cycle}_{name}"], {"__builtins__": {}}, {"order": order, "vdd": 1})
+                self.assertIn(level, (0, 1), name)
+                group, bit = re.fullmatch(r"([a-z]+)(\d?)", node).groups()
+                values[group] += int(level) << int(bit or 0)
+            found.append(values)
+        return found
+
+    def test_the_inputs_and_stored_bits_agree_with_the_deck(self):
+        text = (FOLDER / "decode.sp").read_text()
+        for order in (0, 1):
+            self.assertEqual(self.inputs(text, order), decode.cycles(order), f"order {order}")
+
+        levels = {"0": 0, "{vdd}": 1}
+        stored = dict(re.findall(r"v\(xrow(\d)\.xbit\.q\)=(\S+)", text))
+        complement = dict(re.findall(r"v\(xrow(\d)\.xbit\.qb\)=(\S+)", text))
+        self.assertEqual(set(stored), set(complement))
+        self.assertEqual(set(map(int, stored)), set(decode.ROWS))
+        for row, level in stored.items():
+            self.assertIn(level, levels, f"word {row}")
+            self.assertIn(complement[row], levels, f"word {row}")
+            self.assertEqual(levels[level], decode.STORED.get(int(row), 0), f"word {row}")
+            self.assertEqual(levels[complement[row]], 1 - levels[level], f"word {row}")
+
+
+class Order(Case):
+    def test_the_order_comes_from_signoff_order(self):
+        # a run read in the other order fails, as WBL then never moves
+        paths = {order: Run(order=order).write(os.path.join(self.folder.name, f"decode{order}.txt")) for order in (0, 1)}
+        for text, order in ((None, 0), ("1.0", 1), ("0", 0)):
+            status, lines = self.main(paths[order], order=text)
+            self.assertEqual(status, 0, text)
+            self.assertEqual(lines, self.main(paths[order], "--order", str(order))[1], text)
+            self.assertEqual(self.main(paths[1 - order], order=text)[0], 1, text)
+        for text in ("2", "x", "0.5", "inf", "nan"):
+            status, lines = self.main(paths[0], order=text)
+            self.assertNotEqual(status, 0, text)
+            self.assertEqual(lines, [], text)
 
 
 class Search(unittest.TestCase):

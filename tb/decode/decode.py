@@ -196,7 +196,7 @@ def main(argv=None):
         text = os.environ.get("SIGNOFF_ORDER", "0")
         try:
             args.order = int(float(text))
-        except ValueError:
+        except (ValueError, OverflowError):
             parser.error(f"SIGNOFF_ORDER is {text!r}, not 0 or 1")
         if args.order not in (0, 1) or float(text) != args.order:
             parser.error(f"SIGNOFF_ORDER is {text!r}, not 0 or 1")

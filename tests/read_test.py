@@ -251,6 +251,11 @@ class Refused(Case):
         run.silent.add((3, 5))
         self.refused(run, "cycle 3: SO5 never rises after RWL1")
 
+    def test_so_rising_ahead_of_its_wordline(self):
+        run = Run()
+        run.bitline[3, 5] = -100 * PS
+        self.refused(run, "cycle 3: SO5 never rises after RWL1")
+
     def test_wrong_wordlines(self):
         # Cycle 5 reads word 2.
         for fired, says in (([2, 6], "RWL2, RWL6 rise"), ([6], "RWL6 rises"), ([], "none rise")):

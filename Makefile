@@ -3,7 +3,7 @@ PYTHON ?= python3
 WORDS ?= 8
 BIN := target/release/doorport-tiler
 
-.PHONY: all views test unit snm smoke signoff depths FORCE
+.PHONY: all views test unit snm smoke signoff signoff-block depths FORCE
 
 all: views
 
@@ -30,6 +30,10 @@ smoke: views
 
 signoff: views
 	signoff run signoff/regfile.toml
+
+# the whole sign-off, with the transient benches of the extracted block and their faults; takes hours, not part of test
+signoff-block: views
+	signoff run signoff/regfile_block.toml --out build/signoff/regfile_block
 
 # every depth the tiler takes, in DRC, LVS and the LEF check; not part of test
 DEPTHS ?= 4 5 6 7 8 9 10 11 12 13 14 15 16

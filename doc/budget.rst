@@ -67,6 +67,39 @@ Measured figures
      - 1769 s (2 cores)
      - ``taskset -c 0,1 bash .ci/run``, wall time as it prints it, while
        other simulations ran on the remaining cores
+   * - ``signoff run signoff/regfile.toml -j 2`` with the decode rows in both
+       orders, the default solver against KLU
+     - 2272 s with the default solver, in which the boundary check at
+       ``ss_hot`` ran into the sign-off's 30-minute time-out; 1615 s with
+       KLU, which finished it
+     - the two runs side by side, pinned to cores 0 and 1 and to cores 2
+       and 3 by ``taskset``, while other simulations held the remaining
+       cores; wall time
+   * - Operating point of the extracted 8x8 block at ``ss_hot`` (14,793
+       equations)
+     - 98 s with KLU (196 iterations); over 20 min with the default solver
+       (stopped)
+     - ``ngspice -b`` on the deck and netlist of a smoke run folder, with
+       ``.op`` in place of ``.tran``
+   * - Smoke run on the extracted 8x8 block at ``ss_hot`` with KLU, 37 ns
+     - 1214 s with a 50 ps maximum step (778 time points); 615 s with
+       2 ns, which read 3.1 % slow
+     - the same, with ``.tran`` given the maximum step; wall time while six
+       other simulations ran
+   * - One run of the block's read bench (33 cycles, 348 ns, KLU, 50 ps
+       maximum step)
+     - about 2 h 35 min at ``ss_hot``, one run (7476 time points)
+     - ``signoff sim`` of the bench ``read`` in a copy of the configuration,
+       with six other runs of it side by side on 8 cores (Read path, Read
+       access of the 8x8 block); wall time
+
+KLU moved no printed figure of the sign-off's runs by more than 0.11 %
+(313 figures of the two runs above; the largest was the rising margin of the
+decode bench at ``ss_hot`` in order 0, 271.6 ps against 271.9 ps). The read
+path figures agreed to the last printed digit, and the boundary check gave
+the same counts at ``ff_cold`` (0 and 0). At ``ss_hot`` its default-solver
+run did not finish, and its counts of 0 and 0 are those of every earlier
+sign-off.
 
 The first estimate of about 10 s per model load, on which R4 of the design
 review was counted, comes close only for the ``.lib`` form. The sign-off
@@ -92,9 +125,10 @@ Runs per sign-off
        ``short_low_phase``)
      - not built
      - 4
-   * - read (``read_access`` and the bitline row)
-     - not built
-     - 5
+   * - read (``read_access``, ``bitline_time``, the stretch row
+       ``read_access_every_corner`` and two faults)
+     - 7, in signoff/regfile_block.toml only
+     - 7
    * - read path of the leaf cells (``read_path_access``)
      - 1
      - 1, until the block's read bench replaces it
@@ -106,8 +140,8 @@ Runs per sign-off
      - 1
    * - decode (``decode_rise_margin``, ``decode_fall_margin``,
        ``decode_errors``)
-     - 2 (``ss_hot``, ``ff_cold``)
-     - 2
+     - 4 (``ss_hot`` and ``ff_cold``, each in both input orders)
+     - 4
    * - published times (``published_times_hold``,
        ``published_times_are_boundaries``)
      - 33 (19 at ``ss_hot``, which sets five figures, and 14 at
@@ -122,12 +156,14 @@ decode bench at each corner (six searches of about ten steps, each in two
 orders).
 
 The boundary check runs its 19 transients at ``ss_hot`` one after the
-other, about 14 minutes of one core, and it is now the longest bench of the
-sign-off. A pattern transient is budgeted at 2 minutes of one core. With 16
-pattern runs, 5 read runs, the boundary check and the faults' copies, the
-sign-off of the 8x8 block is expected near 35 minutes on two cores, which leaves room in the 60 minutes
-for the 4-word and 16-word blocks only if the measured pattern time holds.
-The first pattern run is to be measured before that is decided. The read
-path of the leaf cells, extracted with wire resistance, already takes 69 s
-for five cycles, so the block's read and pattern runs should be measured
-with the same extraction before the count above is trusted.
+other, about 14 minutes of one core, and it is the longest bench that CI
+runs. The block's transients are far longer. The sign-off extracts the
+block with every coupling capacitor and every wire resistor, and the
+resulting 14,793 equations take about 0.3 to 0.5 s for each factorisation
+even with KLU, so one simulated ns costs about 26 s of one core with a
+50 ps maximum step. One read run, 33 cycles, took about 2 h 35 min, and the
+read rows need seven of them. Those runs therefore sit in
+signoff/regfile_block.toml, which is run apart from CI, and the pattern
+bench, which must cover 12 corners and temperatures, will face the same cost
+(Design review, M1). CI runs signoff/regfile.toml, whose total is given in
+the table above.

@@ -22,9 +22,10 @@ sense) are built and clean in DRC, LVS and extraction, and their read path is
 measured in an 8x8 read bench with estimated wire (Read path). The write and
 address cells are built and clean in the same way, and the tiler builds
 ``regfile_8x8`` (Register file, Floorplan), which is clean in DRC, LVS,
-extraction and the LEF check. The block's read, pattern and leakage benches,
-the Liberty, the Verilog, the faults and the residue stage are not built
-yet, and they are held on the pending list.
+extraction and the LEF check. The block's read bench and the read-stack
+faults are built (Read path, Read access of the 8x8 block). The pattern and
+leakage benches, the Liberty, the Verilog, the other faults and the residue
+stage are not built yet, and they are held on the pending list.
 
 Findings
 --------
@@ -74,10 +75,11 @@ Findings
        No fault entry is aimed at ``read_access``. Such an entry would stay
        open, a release run allows nothing open but a spec row out of reach,
        and we will not slow the design to make that row catch the fault.
-     - ``faults:read_stack_min_width`` against the bitline-time row, and the
-       layout-only read-stack fault against LVS. Not built yet. The read
-       path bench prints the bitline time on the leaf cells (Read path),
-       but the allotment waits for the extracted block.
+     - The layout-only read-stack fault (``read_stack_layout_only``) fails
+       LVS in every sign-off. The two width faults are drawn
+       (``tests/faults``) and clean in DRC and LVS. The row ``bitline_time``
+       and their entries wait for a passing read of the extracted block at
+       ``ss_hot`` (M4), so ``faults:read_stack_min_width`` stays pending.
    * - R3
      - The first read budget of 1.1 ns counted too few stages. With FO4 at
        0.25 ns (ss, 85 C, PMOS at L = 0.35 um), the flop, predecoder, gate,
@@ -92,10 +94,14 @@ Findings
        are measured before the periphery is drawn, and the budget is redone
        from those figures.
      - Read bench on the extracted 8x8 block for ``read_access`` at
-       ``ss_hot``. Not built yet. FO4 at ss and 85 C and the read path of
-       the extracted leaf cells, with the budget redone from them, are in
-       Read path. Our own row ``read_path_access`` holds that path to
-       4 ns at ``ss_hot`` on every sign-off.
+       ``ss_hot``, in signoff/regfile_block.toml apart from CI (M1). Its
+       first run fails on the decode (M4). In the cycles where the decode
+       had settled the read took at most 2.591 ns (Read path, Read access of
+       the 8x8 block). FO4 at ss
+       and 85 C and the read path of the extracted leaf cells, with the
+       budget redone from them, are in Read path. Our own row
+       ``read_path_access`` holds that path to 4 ns at ``ss_hot`` on every
+       sign-off and stands in for the block's row in CI.
    * - R4
      - Every ngspice run loads the kit's models first, and every mismatch
        sample is its own run. The first limits asked for 269 runs, which at
@@ -250,3 +256,71 @@ and simulated. C1 and C2 are held as the register file's rows
 pattern bench exist. The periphery that answers them is drawn, and its
 decode bench times both edges (Write and address path). C3 and C4 are held
 under the residue stage (``residue:*``).
+
+Findings from measurement
+-------------------------
+
+These came from side runs on the drawn cells and the tiled block, not from
+reading the plan. M1 and M3 keep the numbering of the design review of the
+architecture, and M4 is ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - One 16-cycle transient of an extracted 8x8 block took 1240 s at ss
+       and 85 C with the simulator's default solver, so sixteen pattern runs
+       and the sign-off as it stood would take about three hours of CI on two
+       cores. The block as tiled is heavier still. The sign-off extracts it
+       with every coupling capacitor and every wire resistor (14,793
+       equations, 13,601 resistors, 18,623 capacitors), and with KLU and a
+       50 ps maximum step one simulated ns of it takes about 26 s of one
+       core (the smoke run on the extracted block at ss and 85 C, 37 ns in
+       979 s). One run of the read bench, 33 cycles of 10.5 ns, took about
+       2 h 35 min.
+     - serious
+     - KLU for every simulation of the sign-off (no figure moved by more than
+       0.11 %). The read bench reads each word both ways in the fewest
+       cycles its coverage allows. Its runs and its two faults do not fit
+       CI's 60 minutes on two cores, so signoff/regfile_block.toml holds
+       them and is run apart (``make signoff-block``), and in CI the read
+       path of the leaf cells stands in. The pattern bench faces the same
+       cost. Dropping corners or wire resistance was rejected, because each
+       weakens a check.
+     - Run and time budget: the KLU comparison, the block's run times and
+       the CI time on two cores.
+   * - M3
+     - The sign-off's decode bench ran input order 0 alone, while the edge
+       margins were published for both orders. Order 1 gives the smaller
+       margins at both corners: 270.3 against 271.9 ps rising at ss and
+       85 C, and 140.4 against 141.5 ps rising and 97.7 against 99.9 ps
+       falling at ff and -40 C.
+     - moderate
+     - The rows ``decode_rise_margin``, ``decode_fall_margin`` and
+       ``decode_errors`` take both orders (``order = [0, 1]``), and the post
+       script reads the order from the run.
+     - The decode runs of the KLU comparison in Run and time budget (both
+       orders at ``ss_hot`` and ``ff_cold``), and every sign-off since.
+   * - M4
+     - Ours, from the block's first read run at ss and 85 C. With CLK low for
+       5 ns, above the published minimum of 4.79 ns, and every input 4.4 ns
+       ahead of the edge, the decode has not settled in 21 of 32 cycles when
+       CLK rises. Another word's RWL pulses past half VDD for up to 1.3 ns,
+       and 68 of 256 bit reads return 1 for 0. RWL rises 1.72 ns after CLK
+       on the block, against 1.36 ns in the read path bench of the leaf
+       cells, so the published times, found on the decode bench with
+       estimated loads, are too short for the drawn block.
+     - serious
+     - Not mended yet. The clock and decode nodes of the block are to be
+       probed at ss and 85 C to find where the low phase goes, and then
+       either the published minimum low time is found again on the block or
+       the clock and decode are made faster. The pattern bench's C2 cycles
+       (``short_low_phase``) hold the result.
+     - The read bench on the extracted block at ``ss_hot`` (Read path, Read
+       access of the 8x8 block).

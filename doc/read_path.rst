@@ -324,9 +324,134 @@ The same extracted run at the other corners gives the figures below.
      - 1.329 ns
      - 251.3 ps
 
-The bitline time will carry its own row once the 8x8 block is extracted, at
-that figure plus 10 % (Design review, R2). The figures here are on separate
-leaf cells with estimated wire between them, so they are not that figure.
+These figures are on separate leaf cells with estimated wire between them.
+The read bench of the extracted block below measures the same path as drawn,
+and this bench is kept as the design record of the stages. Its row
+``read_path_access`` stays in the sign-off, because it is the read check that
+CI can run.
+
+Read access of the 8x8 block
+----------------------------
+
+``tb/regfile/read.sp`` reads the extracted ``regfile_8x8`` with the wire
+resistance of the whole block. Every input pin is driven by an inverter of
+0.84/0.15 um N and 2/0.35 um P, and CLK by one of 2.52/0.15 um and
+6/0.35 um, which sees the clock buffer's 17 fF. Each RDATA pin carries
+20 fF. The array starts with 0x55 in the even words and 0xAA in the odd ones
+(``.ic``), and the data flops and sense latches start from the other value
+of their first cycle. CLK is high for 5.5 ns, enough for a write at ss and
+85 C, and low for 5 ns, above the published minimum, and each input moves
+0.5 ns after the falling edge ahead of its cycle.
+
+Cycle 0 only sets RDATA. Cycles 1 to 16 read each word twice, first after a
+word of the other data and then after itself. Meanwhile the write port,
+which writes in every cycle, always to the word four away from the one read,
+puts the inverse into each word once it has been read twice. Cycles 17 to 32
+then read each word twice more. Every bit of every word is thus read as 0
+and as 1, and each of those after both values, which takes four reads of
+every word and 33 cycles. ``tb/regfile/read.py`` holds the cycle list, and
+``tb/regfile/read_deck.py`` writes the deck from it.
+
+The post script fails the run on an RDATA bit at the wrong level at the end
+of a cycle, an RWL other than the word read, and an SO that never rises for
+a 1. It prints ``access_ns``, from CLK at half VDD to the last crossing of
+half VDD by RDATA into the value read, worst over bits, words and data (a
+read of the value already on RDATA counts only where RDATA dips past half
+VDD), and ``bitline_ps``, from the read word's RWL at half VDD to SO at half
+VDD, worst over the reads of a 1.
+
+Each run uses KLU and a 50 ps maximum step. With a 2 ns step the RDATA edges
+got points 230 ps apart, and the smoke run's read on the extracted block at
+ss and 85 C came out 2.651 ns against 2.571 ns with 50 ps. One run takes
+about 2 h 35 min of one core (the ``ss_hot`` run below, with six other runs
+side by side on the 8-core machine).
+
+The first run at ss and 85 C fails. It was ``signoff sim`` of the bench
+``read`` at ``ss_hot``, one thread, in a copy of signoff/regfile.toml with
+the bench added as signoff/regfile_block.toml has it. In 21 of the 32
+measured cycles the decode has not settled when CLK rises. In 19 of them
+another word's RWL pulses past half VDD (RWL3 for 0.33 ns in cycle 1, where
+the address moves from 7 to 0, and the previous word's RWL for up to 1.3 ns
+in cycles 3, 11, 15 and others) or a bit is read wrong, and in the other two
+the read word's RWL rises up to 3.1 ns after CLK instead of 1.7 ns. The pulsing word discharges the bitlines of its
+1 bits, and 68 of the 256 bit reads return 1 where the word holds 0. CLK was
+low for 5 ns, above the published minimum of 4.79 ns, and every input moved
+4.4 ns ahead of the rising edge, above every published setup time. The
+published times come from the decode bench with estimated loads (Write and
+address path). On the drawn block RWL rises 1.72 ns after CLK, against
+1.36 ns in the read path bench of the leaf cells, so the real clock load is
+heavier than the estimates. The address latches open on the late tap after
+CK falls, so they presumably open later too and the decode ends later. The
+run did not probe CK or the decode nodes, so that cause is not shown yet.
+The published minimum low time does not hold on the block at ss and 85 C
+(Design review, M4).
+
+In the 11 cycles of that run where the decode had settled, with RWL rising
+1.71 to 1.74 ns after CLK and no other word's RWL past half VDD, the read
+access is at most 2.591 ns and the bitline time 480.3 to 489.7 ps. These are
+no sign-off figures, because the run fails, but they show the read path
+itself inside 4 ns. The runs at the other four corners and the two
+width faults' runs at ``ss_hot`` were still going at the end of this
+landing.
+
+Our own row ``bitline_time`` is to hold the bitline time at ``ss_hot`` to
+the first extracted figure of a passing run plus 10 % (Design review, R2),
+so it waits for the low phase or the decode to be mended. ``read_access`` and
+the stretch row at every corner are run by signoff/regfile_block.toml
+(``make signoff-block``), because the seven read runs of those rows and the
+two faults do not fit CI's 60 minutes on two cores (Run and time budget).
+
+Read-stack faults
+-----------------
+
+Each fault is a patch under ``tests/faults`` that the sign-off applies to a
+copy of the project before it builds the views again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Change
+     - Caught by
+   * - ``read_stack_min_width_driver``
+     - read driver (gate Q) at 0.42 um in layout and schematic
+     - ``bitline_time``, once that row exists
+   * - ``read_stack_min_width_access``
+     - read access device (gate RWL) at 0.42 um in layout and schematic
+     - ``bitline_time``, once that row exists
+   * - ``read_stack_layout_only``
+     - read driver at 0.42 um in the layout alone
+     - LVS of the bitcell and the block, in every sign-off
+
+The read stack is one diffusion strip, and the tile has no room to narrow
+one device to the rules. Where the narrow device starts, the wide part of
+the strip ends 195 nm past its gate instead of the 250 nm of poly.7, which
+neither DRC deck of the sign-off flags. Both width patches are clean in DRC
+and LVS of the bitcell and the block, so only the bitline row can catch
+them. Their bitline time and read access at ss and 85 C, and the case that
+neither shrink can push the read access past 4 ns, wait for a passing read
+run.
+
+Hand check of the bitline time
+------------------------------
+
+RBL carries 8.15 fF of wire in the extracted block (``python3
+tb/regfile/net_load.py cells.spice rbl0`` on the netlist of a ``signoff sim``
+run of the smoke bench at ``ss_hot``) and 7.76 fF of devices: 4.34 fF for
+the eight read access drains with their RWL overlap, 0.48 fF for the
+precharge device, 0.36 fF for the keeper's drain and 2.54 fF for the sense
+inverter's gates. The junctions and the NMOS gate come from the kit's ss
+parameters at 85 C, averaged from 1.2 V down to the sense inverter's trip
+point of 0.752 V. The PMOS gate sits near its threshold over that swing,
+so its 2.03 fF was taken from the charge that an ngspice run (not kept) of the same
+devices needed (7.74 fF for all of them, against 7.76 fF by hand). One
+cell's 68.7 uA (Bitcell) then discharges 15.9 fF by 0.448 V in 104 ps, and
+SO, with 10.5 fF on it, needs about 180 ps more to reach half VDD by logical
+effort. RWL is also still rising when the figure starts, at half VDD, and
+takes about 100 ps more to open the access device fully (half its 195 ps
+rise, Read budget). The hand figure is 380 ps, against 480 to 490 ps in the
+settled cycles of the failed run above and 449.7 ps on the leaf cells. A
+bitline time off by a factor of 2 would fall outside it.
 
 Keeper
 ------

@@ -248,7 +248,7 @@ larger of the two corners (``tb/decode/published.txt``). The minimum low time al
 bitline precharge, which on the extracted read path needs 2.25 ns after
 CLK falls (Read path). The minimum high time is the read's (Read path,
 Minimum CLK high time). The write needs more than that: WBL follows CLK by
-4.42 ns at ss and 85 C on the extracted cells (Write and address path), so
+4.56 ns at ss and 85 C on the extracted cells (Write and address path), so
 the high time of a write is left to the pattern bench, and the decode
 bench runs with 4 ns in the meantime.
 

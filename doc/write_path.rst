@@ -261,9 +261,12 @@ Edge margins
 The decode bench at its own timing, both orders of the inputs passing, gives
 the margins below. The schematic column comes from ``signoff sim
 signoff/regfile.toml decode --schematic --corner ss_hot --at cells_drawn=0
--j 1`` (and ``--corner ff_cold``), and the extracted column from the
-sign-off run of rows ``decode_rise_margin`` and ``decode_fall_margin``, which
-hold both at 50 ps or more.
+-j 1`` (and ``--corner ff_cold``). The extracted columns come from the
+sign-off's decode runs in the KLU comparison of Run and time budget, in
+input order 1, which gives the smaller margins at both corners (order 0 gave
+271.9 and 376.8 ps at ss and 85 C, 141.5 and 99.9 ps at ff and -40 C). The
+rows ``decode_rise_margin`` and ``decode_fall_margin`` run both orders and
+hold both margins at 50 ps or more.
 
 .. list-table::
    :header-rows: 1
@@ -276,38 +279,38 @@ hold both at 50 ps or more.
    * - Rising margin (``rise_margin_ps``)
      - 151.7 ps
      - 76.2 ps
-     - 272.2 ps
-     - 141.5 ps
+     - 270.3 ps
+     - 140.4 ps
    * - CLK to latch closed (``clk_latch_closed_ps``)
      - 632.4 ps
      - 424.0 ps
-     - 920.9 ps
-     - 617.0 ps
+     - 913.4 ps
+     - 604.4 ps
    * - CLK to first gate open (``clk_gate_open_ps``)
      - 784.0 ps
      - 500.2 ps
-     - 1193.1 ps
-     - 758.5 ps
+     - 1183.7 ps
+     - 744.9 ps
    * - Falling margin (``fall_margin_ps``)
      - 435.7 ps
      - 172.5 ps
-     - 376.8 ps
-     - 99.9 ps
+     - 372.5 ps
+     - 97.7 ps
    * - CLK to last wordline closed (``clk_wordline_closed_ps``)
      - 1331.0 ps
      - 841.8 ps
-     - 1911.2 ps
-     - 1206.3 ps
+     - 1906.8 ps
+     - 1204.3 ps
    * - CLK to latch open (``clk_latch_open_ps``)
      - 1766.8 ps
      - 1014.3 ps
-     - 2287.9 ps
-     - 1306.2 ps
+     - 2279.3 ps
+     - 1301.9 ps
    * - CLK to WBL (``clk_wbl_ps``)
      - 3227.5 ps
      - 2013.1 ps
-     - 4419.6 ps
-     - 2670.9 ps
+     - 4560.1 ps
+     - 2755.6 ps
 
 At the rising edge the latch is closed when CK crosses half VDD, 0.63 ns
 (schematic) to 0.92 ns (extracted) after CLK at ss and 85 C, and the first
@@ -333,10 +336,13 @@ a factor of 2 (76 or 303 ps) or taken at the wrong edge (435.7 ps at the
 falling one) would fall outside it.
 
 The write path is slow. The data flop's clocked inverters and output stages
-have 1 um PMOS, and WBL follows CLK by 3.23 ns on the schematics and 4.42 ns
-extracted at ss and 85 C (``clk_wbl_ps``), which the 4 ns high phase of the
-bench only just covers, because WWL stays high until 1.9 ns after CLK
-falls. The high time that a write needs is therefore left to the pattern
+have 1 um PMOS, and WBL follows CLK by 3.23 ns on the schematics and 4.56 ns
+extracted at ss and 85 C (``clk_wbl_ps``), later than the 4 ns high phase of
+the bench. The bench's write still lands, because WWL stays high until
+1.9 ns after CLK falls. Since the decode bench starts the flop from the
+other value of its first cycle, both cycles move WBL, and the figure is the
+slower of the two (it was 4.42 ns when the operating point chose the
+flop's state). The high time that a write needs is therefore left to the pattern
 bench, and the flop is the first thing to speed up.
 
 Input times

@@ -33,12 +33,15 @@ def pwl(levels):
     return "pwl(" + " ".join(points) + ")"
 
 
+def ic(node, value):
+    """An .ic line setting node (with {bit} in its name) to each bit of value."""
+    return ".ic " + " ".join(f"v(xblock.{node.format(bit=bit)})={'{vdd}' if value >> bit & 1 else 0}" for bit in BITS)
+
+
 def ic_lines():
     lines = []
     for word in WORDS:
-        q = " ".join(f"v(xblock.xbit_{word}_{bit}.q)={'{vdd}' if PRESET[word] >> bit & 1 else 0}" for bit in BITS)
-        qb = " ".join(f"v(xblock.xbit_{word}_{bit}.qb)={0 if PRESET[word] >> bit & 1 else '{vdd}'}" for bit in BITS)
-        lines += [f".ic {q}", f".ic {qb}"]
+        lines += [ic(f"xbit_{word}_{{bit}}.q", PRESET[word]), ic(f"xbit_{word}_{{bit}}.qb", PRESET[word] ^ 0xFF)]
     return lines
 
 
@@ -90,10 +93,10 @@ def deck():
         *ic_lines(),
         "",
         "* Flops and sense latches start from the other data than their first cycle, so that WBL and RDATA move in it.",
-        ".ic " + " ".join(f"v(xblock.xflop{bit}.s)={0 if first_write >> bit & 1 else '{vdd}'}" for bit in BITS),
-        ".ic " + " ".join(f"v(xblock.xflop{bit}.sb)={'{vdd}' if first_write >> bit & 1 else 0}" for bit in BITS),
-        ".ic " + " ".join(f"v(xblock.xsense{bit}.latch)={'{vdd}' if first_read >> bit & 1 else 0}" for bit in BITS),
-        ".ic " + " ".join(f"v(xblock.xsense{bit}.latch_b)={0 if first_read >> bit & 1 else '{vdd}'}" for bit in BITS),
+        ic("xflop{bit}.s", first_write ^ 0xFF),
+        ic("xflop{bit}.sb", first_write),
+        ic("xsense{bit}.latch", first_read),
+        ic("xsense{bit}.latch_b", first_read ^ 0xFF),
         "",
         "* A 2 ns maximum step left points 230 ps apart on the RDATA edges and read the smoke run 3 % slow at ss_hot.",
         ".tran 50p {tstop * 1n} 0 {tmax * 1n}",

@@ -26,6 +26,10 @@ range 4 to 16, and the block of that depth (`regfile_<N>x8`) is written with eve
 `make depths` runs DRC, LVS and the LEF check of the block at every depth from 4 to 16. It is not part of
 `make test`.
 
+`make signoff-block` runs the whole sign-off, `signoff/regfile_block.toml`: everything that `make signoff` runs,
+and the transient benches of the extracted 8x8 block with the faults that only they catch. One read run of the
+extracted block takes hours of one core, so it is not part of `make test` or CI (`doc/budget.rst`).
+
 `.ci/run` also runs `cargo fmt --check` (with the settings of `rustfmt.toml`) and
 `cargo clippy --all-targets -- -D warnings` ahead of `make test`.
 
@@ -34,7 +38,8 @@ range 4 to 16, and the block of that depth (`regfile_<N>x8`) is written with eve
 The project needs the `signoff` command of this machine image, together with ngspice, Magic, Netgen and
 KLayout and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/regfile.toml` judges what was just built
 against the locked specification in `signoff/regfile.limits.toml`. Only a run whose last line is
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`,
+`SIGNOFF PASS` is signed off. CI runs that configuration; `signoff/regfile_block.toml` adds the block's transient
+benches, which take hours, and is the whole sign-off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`,
 which holds every row of the specification not met yet and every part not built yet, with its reason.
 
 ## Status
@@ -53,7 +58,7 @@ which holds every row of the specification not met yet and every part not built 
 | `regfile_wwl_driver` | NAND of SEL and CK and the WWL driver, at the row pitch; clean in DRC, LVS and extraction |
 | `regfile_data_flop`, `regfile_write_driver` | rising-edge WDATA flop and the WBL and WBLB driver, at the column pitch; clean in DRC, LVS and extraction |
 | `guard_ring_empty`, `guard_ring_nfet` | the guard ring primitive around an empty box and around one nfet; clean in DRC (the empty ring has no LVS, see `signoff/pending`) |
-| `regfile_8x8` | the tiled block with its guard ring, pins and LEF (`views/regfile_8x8.lef`); clean in DRC, LVS, extraction and the LEF check; its benches are not built yet, see `signoff/pending` |
+| `regfile_8x8` | the tiled block with its guard ring, pins and LEF (`views/regfile_8x8.lef`); clean in DRC, LVS, extraction and the LEF check; its read bench (`make signoff-block`) fails at ss and 85 C because the decode has not settled when CLK rises (Design review, M4); its pattern and leakage benches are not built yet, see `signoff/pending` |
 | residue stage | not built yet, see `signoff/pending` |
 
 Design notes are in `doc/`: the bitcell (`doc/bitcell.rst`), the register file's operation, clocking rules and

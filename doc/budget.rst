@@ -88,10 +88,16 @@ Measured figures
        other simulations ran
    * - One run of the block's read bench (33 cycles, 348 ns, KLU, 50 ps
        maximum step)
-     - about 2 h 35 min at ``ss_hot``, one run (7476 time points)
+     - 2 h 35 min at ``ss_hot``, 2 h 50 min to 3 h 0 min at the other four
+       corners (7476 time points each)
      - ``signoff sim`` of the bench ``read`` in a copy of the configuration,
        with six other runs of it side by side on 8 cores (Read path, Read
        access of the 8x8 block); wall time
+   * - ``.ci/run`` on a clean clone with KLU, the decode rows in both orders
+       and the layout-only read-stack fault (commit 074cd0c)
+     - 1333 s (2 cores)
+     - ``taskset -c 0,1 bash .ci/run``, wall time as it prints it, while
+       four read runs held cores 2 to 7
 
 KLU moved no printed figure of the sign-off's runs by more than 0.11 %
 (313 figures of the two runs above; the largest was the rising margin of the

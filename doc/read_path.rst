@@ -366,6 +366,51 @@ ss and 85 C came out 2.651 ns against 2.571 ns with 50 ps. One run takes
 about 2 h 35 min of one core (the ``ss_hot`` run below, with six other runs
 side by side on the 8-core machine).
 
+The runs at the other corners read every bit right. They are ``signoff
+sim`` of the same bench at each corner, one thread each, started together
+with the ``ss_hot`` run below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read access
+     - Bitline time
+     - Slowest read
+     - Run time
+   * - ss, 85 C
+     - fails (below)
+     - 
+     - 
+     - 2 h 35 min
+   * - sf, 27 C
+     - 2.567 ns
+     - 358.8 ps
+     - word 5, bit 0, reading 1 (cycle 26)
+     - 2 h 51 min
+   * - tt, 27 C
+     - 2.138 ns
+     - 374.2 ps
+     - word 7, bit 7, reading 1 (cycle 15)
+     - 2 h 50 min
+   * - ff, -40 C
+     - 1.628 ns
+     - 286.0 ps
+     - word 3, bit 7, reading 1 (cycle 7)
+     - 2 h 51 min
+   * - fs, 27 C
+     - 2.359 ns
+     - 422.3 ps
+     - word 7, bit 7, reading 1 (cycle 15)
+     - 3 h 0 min
+
+The block is slower than the leaf cells with estimated wire at every corner
+(tt 2.138 against 1.698 ns, fs 2.359 against 1.808 ns, sf 2.567 against
+1.731 ns). The sf corner, with
+its slow PMOS, is now slower than tt by 0.43 ns, where the leaf cells put
+them within 33 ps, which points at the drawn clock and wordline wiring loading the PMOS
+edges more than the estimates did.
+
 The first run at ss and 85 C fails. It was ``signoff sim`` of the bench
 ``read`` at ``ss_hot``, one thread, in a copy of signoff/regfile.toml with
 the bench added as signoff/regfile_block.toml has it. In 21 of the 32
@@ -390,9 +435,9 @@ In the 11 cycles of that run where the decode had settled, with RWL rising
 1.71 to 1.74 ns after CLK and no other word's RWL past half VDD, the read
 access is at most 2.591 ns and the bitline time 480.3 to 489.7 ps. These are
 no sign-off figures, because the run fails, but they show the read path
-itself inside 4 ns. The runs at the other four corners and the two
-width faults' runs at ``ss_hot`` were still going at the end of this
-landing.
+itself inside 4 ns. The two width faults' runs at ``ss_hot``, started with
+it, were stopped once it had failed, because they run into the same decode
+fault.
 
 Our own row ``bitline_time`` is to hold the bitline time at ``ss_hot`` to
 the first extracted figure of a passing run plus 10 % (Design review, R2),
@@ -443,9 +488,9 @@ precharge device, 0.36 fF for the keeper's drain and 2.54 fF for the sense
 inverter's gates. The junctions and the NMOS gate come from the kit's ss
 parameters at 85 C, averaged from 1.2 V down to the sense inverter's trip
 point of 0.752 V. The PMOS gate sits near its threshold over that swing,
-so its 2.03 fF was taken from the charge that an ngspice run (not kept) of the same
-devices needed (7.74 fF for all of them, against 7.76 fF by hand). One
-cell's 68.7 uA (Bitcell) then discharges 15.9 fF by 0.448 V in 104 ps, and
+so its 2.03 fF was taken from the charge that an ngspice run (not kept) of
+the same devices needed (7.74 fF for all of them, against 7.76 fF from the
+parameters). One cell's 68.7 uA (Bitcell) then discharges 15.9 fF by 0.448 V in 104 ps, and
 SO, with 10.5 fF on it, needs about 180 ps more to reach half VDD by logical
 effort. RWL is also still rising when the figure starts, at half VDD, and
 takes about 100 ps more to open the access device fully (half its 195 ps

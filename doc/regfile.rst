@@ -252,5 +252,10 @@ Minimum CLK high time). The write needs more than that: WBL follows CLK by
 the high time of a write is left to the pattern bench, and the decode
 bench runs with 4 ns in the meantime.
 
+These figures do not hold on the drawn block yet. The read bench of the
+extracted 8x8 block fails at ss and 85 C with CLK low for 5 ns and every
+input 4.4 ns ahead of the edge, because the decode has not settled when CLK
+rises (Design review, M4).
+
 A write and a read of different words in the same cycle are independent. A
 read of the word being written in the same cycle returns undefined data.

@@ -2,6 +2,7 @@
 """Read access, bitline time and stage delays of the read path from the waveforms of tb/readpath/read_path.sp."""
 
 import argparse
+import bisect
 import math
 import os
 import re
@@ -102,6 +103,18 @@ class Waves:
     def window(self, name, start, stop):
         """Values of the rows with start <= time <= stop."""
         return [value for time, value in zip(self.time, self[name]) if start <= time <= stop]
+
+
+def level_at(waves, name, at):
+    """The value of a column at the given time, between the rows around it."""
+    values, time = waves[name], waves.time
+    if not time[0] <= at <= time[-1]:
+        raise WaveError(f"{name}: {at * 1e9:.3f} ns is outside the run")
+    index = bisect.bisect_left(time, at)
+    if time[index] == at:
+        return values[index]
+    t0, t1, v0, v1 = time[index - 1], time[index], values[index - 1], values[index]
+    return v0 + (v1 - v0) * (at - t0) / (t1 - t0)
 
 
 def clock_edges(waves, vdd):

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "readpath"))
-from readpath import WaveError, Waves, clock_edges, post_arguments, print_figures, supply  # noqa: E402
+from readpath import WaveError, Waves, clock_edges, level_at, post_arguments, print_figures, supply  # noqa: E402
 
 WORDS = range(8)
 BITS = range(8)
@@ -50,18 +50,6 @@ def coverage():
     data = expected()
     return {(READS[cycle], bit, data[cycle] >> bit & 1, data[cycle - 1] >> bit & 1)
             for cycle in range(1, len(READS)) for bit in BITS}
-
-
-def level_at(waves, name, at):
-    """The column's value at the given time, between the rows around it."""
-    values, time = waves[name], waves.time
-    if not time[0] <= at <= time[-1]:
-        raise WaveError(f"{name}: {at * 1e9:.3f} ns is outside the run")
-    for index in range(1, len(time)):
-        if time[index] >= at:
-            t0, t1, v0, v1 = time[index - 1], time[index], values[index - 1], values[index]
-            return v0 + (v1 - v0) * (at - t0) / (t1 - t0)
-    return values[-1]
 
 
 def wordline(waves, vdd, cycle, start, stop):

@@ -2,12 +2,11 @@
 """Bits read and stored wrong, and the read time of cycle 2, from the waveforms of tb/regfile/smoke.sp."""
 
 import argparse
-import bisect
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "readpath"))
-from readpath import WaveError, Waves, clock_edges, post_arguments, print_figures, supply  # noqa: E402
+from readpath import WaveError, Waves, clock_edges, level_at, post_arguments, print_figures, supply  # noqa: E402
 
 WORDS = range(8)
 BITS = range(8)
@@ -33,18 +32,6 @@ def words_before(cycle):
         if values["we"]:
             words[values["waddr"]] = values["wdata"]
     return words
-
-
-def level_at(waves, name, at):
-    """The value of a column at the given time, between the rows around it."""
-    values, time = waves[name], waves.time
-    if not time[0] <= at <= time[-1]:
-        raise WaveError(f"{name}: {at * 1e9:.3f} ns is outside the run")
-    index = bisect.bisect_left(time, at)
-    if time[index] == at:
-        return values[index]
-    t0, t1, v0, v1 = time[index - 1], time[index], values[index - 1], values[index]
-    return v0 + (v1 - v0) * (at - t0) / (t1 - t0)
 
 
 def holds(level, bit, vdd):

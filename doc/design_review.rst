@@ -312,15 +312,18 @@ architecture, and M4 is ours.
        5 ns, above the published minimum of 4.79 ns, and every input 4.4 ns
        ahead of the edge, the decode has not settled in 21 of 32 cycles when
        CLK rises. Another word's RWL pulses past half VDD for up to 1.3 ns,
-       and 68 of 256 bit reads return 1 for 0. RWL rises 1.72 ns after CLK
-       on the block, against 1.36 ns in the read path bench of the leaf
-       cells, so the published times, found on the decode bench with
-       estimated loads, are too short for the drawn block.
+       and 68 of 256 bit reads return 1 for 0. Probing the block's nodes
+       shows every stage of its clock and decode 0.1 to 0.7 ns later than on
+       the decode bench with estimated loads, and CK rising 1.28 ns after
+       CLK against 0.93 ns. A change of RADDR[0] from 0 to 1 settles last,
+       about 7.8 ns after CLK falls, so the block needs about 6.5 ns of CLK
+       low at ss and 85 C.
      - serious
-     - Not mended yet. The clock and decode nodes of the block are to be
-       probed at ss and 85 C to find where the low phase goes, and then
-       either the published minimum low time is found again on the block or
-       the clock and decode are made faster. The pattern bench's C2 cycles
-       (``short_low_phase``) hold the result.
-     - The read bench on the extracted block at ``ss_hot`` (Read path, Read
-       access of the 8x8 block).
+     - The read bench runs with CLK low for 7.5 ns, so its figures are the
+       read path's alone. The published minimum low time is not changed
+       yet: it is to be searched on the block by the pattern bench's C2
+       cycles (``short_low_phase``, pending), and either published again
+       from the block or won back by a faster clock buffer and decode.
+     - The probe runs and the first read run (Read path, The decode of the
+       block); the block's read runs at 7.5 ns (Read path, Read access of
+       the 8x8 block).

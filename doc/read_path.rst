@@ -340,8 +340,10 @@ resistance of the whole block. Every input pin is driven by an inverter of
 20 fF. The array starts with 0x55 in the even words and 0xAA in the odd ones
 (``.ic``), and the data flops and sense latches start from the other value
 of their first cycle. CLK is high for 5.5 ns, enough for a write at ss and
-85 C, and low for 5 ns, above the published minimum, and each input moves
-0.5 ns after the falling edge ahead of its cycle.
+85 C, and low for 7.5 ns, and each input moves 0.5 ns after the falling edge
+ahead of its cycle. The low time is longer than the published 4.79 ns
+because the block's decode needs more at ss and 85 C (below, and Design
+review, M4).
 
 Cycle 0 only sets RDATA. Cycles 1 to 16 read each word twice, first after a
 word of the other data and then after itself. Meanwhile the write port,
@@ -350,7 +352,8 @@ puts the inverse into each word once it has been read twice. Cycles 17 to 32
 then read each word twice more. Every bit of every word is thus read as 0
 and as 1, and each of those after both values, which takes four reads of
 every word and 33 cycles. ``tb/regfile/read.py`` holds the cycle list, and
-``tb/regfile/read_deck.py`` writes the deck from it.
+``tb/regfile/read_deck.py`` writes the deck from it, and the bitline deck
+from its first two cycles (Bitline row).
 
 The post script fails the run on an RDATA bit at the wrong level at the end
 of a cycle, an RWL other than the word read, and an SO that never rises for
@@ -360,91 +363,120 @@ read of the value already on RDATA counts only where RDATA dips past half
 VDD), and ``bitline_ps``, from the read word's RWL at half VDD to SO at half
 VDD, worst over the reads of a 1.
 
-Each run uses KLU and a 50 ps maximum step. With a 2 ns step the RDATA edges
+Each run uses KLU and a 75 ps maximum step. With a 2 ns step the RDATA edges
 got points 230 ps apart, and the smoke run's read on the extracted block at
-ss and 85 C came out 2.651 ns against 2.571 ns with 50 ps. One run takes
-about 2 h 35 min of one core (the ``ss_hot`` run below, with six other runs
-side by side on the 8-core machine).
-
-The runs at the other corners read every bit right. They are ``signoff
-sim`` of the same bench at each corner, one thread each, started together
-with the ``ss_hot`` run below.
+ss and 85 C came out 2.651 ns against 2.571 ns with 50 ps. Cycles 0 and 1 of
+the read deck at ``ss_hot`` (CLK low for 7 ns, ``ngspice -b`` on copies of
+a run folder's deck and netlist, not kept) gave these against the step:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Maximum step
      - Read access
      - Bitline time
-     - Slowest read
-     - Run time
-   * - ss, 85 C
-     - fails (below)
-     - 
-     - 
-     - 2 h 35 min
-   * - sf, 27 C
-     - 2.567 ns
-     - 358.8 ps
-     - word 5, bit 0, reading 1 (cycle 26)
-     - 2 h 51 min
-   * - tt, 27 C
-     - 2.138 ns
-     - 374.2 ps
-     - word 7, bit 7, reading 1 (cycle 15)
-     - 2 h 50 min
-   * - ff, -40 C
-     - 1.628 ns
-     - 286.0 ps
-     - word 3, bit 7, reading 1 (cycle 7)
-     - 2 h 51 min
-   * - fs, 27 C
-     - 2.359 ns
-     - 422.3 ps
-     - word 7, bit 7, reading 1 (cycle 15)
-     - 3 h 0 min
+     - Time points
+   * - 50 ps
+     - 2.5767 ns
+     - 490.3 ps
+     - 412
+   * - 75 ps
+     - 2.5818 ns (+0.20 %)
+     - 489.8 ps (-0.10 %)
+     - 288
+   * - 100 ps
+     - 2.5913 ns (+0.57 %)
+     - 496.7 ps (+1.3 %)
+     - 226
+   * - 200 ps
+     - 2.6226 ns (+1.8 %)
+     - 503.1 ps (+2.6 %)
+     - 144
 
-The block is slower than the leaf cells with estimated wire at every corner
-(tt 2.138 against 1.698 ns, fs 2.359 against 1.808 ns, sf 2.567 against
-1.731 ns). The sf corner, with
-its slow PMOS, is now slower than tt by 0.43 ns, where the leaf cells put
-them within 33 ps, which points at the drawn clock and wordline wiring loading the PMOS
-edges more than the estimates did.
+The benches take 75 ps, which moves neither figure by 1 % and saves 30 % of
+the time points.
 
-The first run at ss and 85 C fails. It was ``signoff sim`` of the bench
-``read`` at ``ss_hot``, one thread, in a copy of signoff/regfile.toml with
-the bench added as signoff/regfile_block.toml has it. In 21 of the 32
-measured cycles the decode has not settled when CLK rises. In 19 of them
-another word's RWL pulses past half VDD (RWL3 for 0.33 ns in cycle 1, where
-the address moves from 7 to 0, and the previous word's RWL for up to 1.3 ns
-in cycles 3, 11, 15 and others) or a bit is read wrong, and in the other two
-the read word's RWL rises up to 3.1 ns after CLK instead of 1.7 ns. The pulsing word discharges the bitlines of its
-1 bits, and 68 of the 256 bit reads return 1 where the word holds 0. CLK was
-low for 5 ns, above the published minimum of 4.79 ns, and every input moved
-4.4 ns ahead of the rising edge, above every published setup time. The
-published times come from the decode bench with estimated loads (Write and
-address path). On the drawn block RWL rises 1.72 ns after CLK, against
-1.36 ns in the read path bench of the leaf cells, so the real clock load is
-heavier than the estimates. The address latches open on the late tap after
-CK falls, so they presumably open later too and the decode ends later. The
-run did not probe CK or the decode nodes, so that cause is not shown yet.
-The published minimum low time does not hold on the block at ss and 85 C
-(Design review, M4).
+The read runs with CLK low for 7.5 ns are those of the whole sign-off (below).
 
-In the 11 cycles of that run where the decode had settled, with RWL rising
-1.71 to 1.74 ns after CLK and no other word's RWL past half VDD, the read
-access is at most 2.591 ns and the bitline time 480.3 to 489.7 ps. These are
-no sign-off figures, because the run fails, but they show the read path
-itself inside 4 ns. The two width faults' runs at ``ss_hot``, started with
-it, were stopped once it had failed, because they run into the same decode
-fault.
+The decode of the block
+~~~~~~~~~~~~~~~~~~~~~~~
 
-Our own row ``bitline_time`` is to hold the bitline time at ``ss_hot`` to
-the first extracted figure of a passing run plus 10 % (Design review, R2),
-so it waits for the low phase or the decode to be mended. ``read_access`` and
-the stretch row at every corner are run by signoff/regfile_block.toml
-(``make signoff-block``), because the seven read runs of those rows and the
-two faults do not fit CI's 60 minutes on two cores (Run and time budget).
+The first run at ss and 85 C, with CLK low for 5 ns (above the published
+4.79 ns) and a 50 ps step, failed: in 21 of the 32 measured cycles the
+decode had not settled when CLK rose, another word's RWL pulsed past half
+VDD in 19 of them, and 68 of the 256 bit reads returned 1 where the word
+held 0. Every cycle whose address moves RADDR[0] from 0 to 1 kept the old
+word's RWL above half VDD until 2.9 to 3.0 ns after CLK and raised the new
+one only 3.17 to 3.22 ns after CLK, against 1.72 ns in a settled cycle.
+
+Two probe runs at ``ss_hot`` saved every node (``ngspice -b`` on copies of
+run folders' decks, not kept): cycles 0 and 1 of the block's read deck with
+CLK low for 10 ns, where the address moves from 7 to 0, and the decode
+bench on extracted leaf cells in order 0 with its own 7 ns, where it moves
+from 5 to 2. Times are from CLK at half VDD at the block's pin (the bench's
+CLK source on the decode bench), falling unless marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node (block / decode bench)
+     - Block
+     - Decode bench
+   * - CKB rises
+     - 0.52 ns
+     - 0.38 ns
+   * - CK
+     - 1.40 ns
+     - 1.03 ns
+   * - RCKL / CKL, the late tap
+     - 2.44 ns
+     - 2.29 ns
+   * - Address latch node X
+     - 3.00 ns
+     - 2.97 ns
+   * - Latched address, slowest bit (RA2 / R2)
+     - 5.24 ns
+     - 4.78 ns
+   * - Old word's RSEL
+     - 6.29 ns
+     - 5.70 ns
+   * - RSEL of a word passed through (RSEL3 / RSEL1), back below half VDD
+     - 6.66 ns
+     - 5.99 ns
+   * - New word's RSEL rises
+     - 7.08 ns
+     - 7.00 ns
+   * - CK rises, after CLK rises
+     - 1.28 ns
+     - 0.93 ns
+
+Every stage of the block's clock and decode is 0.1 to 0.7 ns later than on
+the decode bench, whose loads are estimates, and its CK rises 0.35 ns later,
+which gives part of that back. With the slowest address change of the failed
+run (RADDR[0] rising, new RSEL at about 7.8 ns after CLK falls) the block
+needs CLK low for about 6.5 ns at ss and 85 C. That figure comes from these
+crossings and is no boundary search. The read bench runs with 7.5 ns, so the
+new word's RSEL is up about 1 ns before CK rises and the read access is the
+read path's alone. The published minimum low time stays as the decode bench
+found it until the pattern bench (``short_low_phase``) searches it on the
+block (Design review, M4).
+
+Bitline row
+-----------
+
+``tb/regfile/bitline.sp`` is cycles 0 and 1 of the read deck, ending with
+the high phase of cycle 1: word 0 (0x55) read after word 7 (0xAA), with
+every RDATA bit changing and the write port writing word 4. The same post
+script reads it (``read.py --cycles 2``). It takes about 12 minutes of one
+core at ``ss_hot``, so it runs in CI, where the read bench cannot. Across the
+32 measured cycles of a read run, the worst bitline time of each word and bit
+lies within 2 ps (tt and fs runs at CLK low 5 ns), so one read of one word
+stands for all.
+
+Our own row ``bitline_time`` holds ``bitline.bitline_ps`` at ``ss_hot`` to
+538.8 ps, the first figure plus 10 %: 489.8 ps in ``signoff sim
+signoff/regfile.toml bitline --corner ss_hot -j 1`` on 2026-12-21, with the
+deck of this landing.
 
 Read-stack faults
 -----------------
@@ -458,24 +490,53 @@ copy of the project before it builds the views again.
    * - Fault
      - Change
      - Caught by
+     - Bitline time at ``ss_hot``
+     - Read access at ``ss_hot``
+   * - none
+     - 
+     - 
+     - 489.8 ps
+     - 2.5819 ns
    * - ``read_stack_min_width_driver``
      - read driver (gate Q) at 0.42 um in layout and schematic
-     - ``bitline_time``, once that row exists
+     - ``bitline_time`` (538.8 ps)
+     - 677.9 ps (+38 %)
+     - 2.7849 ns
    * - ``read_stack_min_width_access``
      - read access device (gate RWL) at 0.42 um in layout and schematic
-     - ``bitline_time``, once that row exists
+     - ``bitline_time`` (538.8 ps)
+     - 603.0 ps (+23 %)
+     - 2.6908 ns
    * - ``read_stack_layout_only``
      - read driver at 0.42 um in the layout alone
-     - LVS of the bitcell and the block, in every sign-off
+     - LVS of the bitcell and the block
+     - 
+     - 
+
+The figures are the bitline bench's at ``ss_hot`` (``signoff sim
+signoff/regfile.toml bitline --corner ss_hot -j 1`` in patched copies of the
+project, each built with ``make views``, on 2026-12-21). As R2 of the design
+review expected, the narrow access device slows the bitline less than the
+narrow driver, because it also takes drain capacitance off RBL.
 
 The read stack is one diffusion strip, and the tile has no room to narrow
 one device to the rules. Where the narrow device starts, the wide part of
 the strip ends 195 nm past its gate instead of the 250 nm of poly.7, which
 neither DRC deck of the sign-off flags. Both width patches are clean in DRC
 and LVS of the bitcell and the block, so only the bitline row can catch
-them. Their bitline time and read access at ss and 85 C, and the case that
-neither shrink can push the read access past 4 ns, wait for a passing read
-run.
+them.
+
+Neither shrink can push ``read_access`` past 4 ns on this design, which is
+why no fault entry names that row (Design review, R2). The worst shrink adds
+0.20 ns to the read access of the same read (2.7849 against 2.5819 ns), and
+the block's read access over all 32 reads is within a few ps of that read's
+(Read access of the 8x8 block). To reach 4 ns the bitline alone would have
+to slow by another 1.2 ns, more than six times what halving the driver's
+width costs (188 ps). Shrinking both devices was not simulated on the block;
+in the first simulation of the architecture it roughly doubled the slowdown
+of one (RWL to RBL at 0.6 V from 170 ps to 245 to 252 ps with one device at
+0.42 um and 323 ps with both; doorport-tiler architecture, Read access
+budget), which would leave the read near 3 ns.
 
 Hand check of the bitline time
 ------------------------------

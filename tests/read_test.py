@@ -57,6 +57,7 @@ class Run:
         self.wordlines = {}
         self.drop = set()
         self.bad_row = None
+        self.stop = None
 
     def signals(self):
         data = read.expected()
@@ -102,7 +103,7 @@ class Run:
 
     def write(self, path):
         columns = self.signals()
-        stop = self.FIRST + self.cycles * self.PERIOD - 1 * NS
+        stop = self.stop if self.stop is not None else self.FIRST + self.cycles * self.PERIOD - 1 * NS
         # a row at every corner, in whole femtoseconds, so that crossings fall exactly where the moves put them
         times = sorted({0.0, stop, *(round(time / 1e-15) * 1e-15 for signal in columns.values()
                                      for time, _ in signal.points if 0 < time < stop)})
@@ -121,13 +122,13 @@ class Case(unittest.TestCase):
         self.addCleanup(scratch.cleanup)
         self.path = Path(scratch.name) / "read.txt"
 
-    def run_main(self, path):
+    def run_main(self, path, *options):
         with contextlib.redirect_stdout(io.StringIO()) as out, contextlib.redirect_stderr(io.StringIO()) as error:
-            code = read.main([str(path), "--vdd", str(VDD)])
+            code = read.main([str(path), "--vdd", str(VDD), *options])
         return code, out.getvalue(), error.getvalue()
 
-    def figures(self, run):
-        code, out, error = self.run_main(run.write(self.path))
+    def figures(self, run, *options):
+        code, out, error = self.run_main(run.write(self.path), *options)
         self.assertEqual(code, 0, error)
         figures = {}
         for line in out.splitlines():
@@ -139,8 +140,8 @@ class Case(unittest.TestCase):
                 figures[name] = float(value)
         return figures
 
-    def assertRefused(self, path, says):
-        code, out, error = self.run_main(path)
+    def assertRefused(self, path, says, *options):
+        code, out, error = self.run_main(path, *options)
         self.assertEqual((code, out), (1, ""))
         self.assertIn(says, error)
 
@@ -287,6 +288,55 @@ class Refused(Case):
         run = Run()
         run.cycles = 20
         self.refused(run, "CLK rises 20 times, and the deck has 33 cycles")
+
+
+class Bitline(Case):
+    """The bitline bench: cycles 0 and 1 of the read bench, ending with cycle 1's high phase."""
+
+    def short_run(self):
+        run = Run()
+        run.cycles = read_deck.BITLINE_CYCLES
+        run.stop = Run.FIRST + Run.PERIOD + Run.HIGH
+        return run
+
+    def test_two_cycles(self):
+        figures = self.figures(self.short_run(), "--cycles", "2")
+        self.assertAlmostEqual(figures["access_ns"], Run.ACCESS / NS, places=6)
+        self.assertAlmostEqual(figures["bitline_ps"], Run.BITLINE / PS, places=3)
+        self.assertTrue(figures["bitline"].startswith("cycle 1, word 0, bit "))
+
+    def test_slowest_bit_either_order(self):
+        for bits in ((0, 6), (6, 0)):
+            run = self.short_run()
+            run.bitline[1, bits[0]] = 230 * PS
+            run.bitline[1, bits[1]] = 260 * PS
+            figures = self.figures(run, "--cycles", "2")
+            self.assertAlmostEqual(figures["bitline_ps"], 260, places=3)
+            self.assertEqual(figures["bitline"], f"cycle 1, word 0, bit {bits[1]}")
+
+    def test_wrong_cycle_counts(self):
+        self.assertRefused(self.short_run().write(self.path), "CLK rises 2 times, and the deck has 33 cycles")
+        self.assertRefused(Run().write(self.path), "CLK rises 33 times, and the deck has 2 cycles", "--cycles", "2")
+
+    def test_rdata_wrong_at_the_end(self):
+        run = self.short_run()
+        run.stuck.add((1, 4))
+        self.assertRefused(run.write(self.path), "cycle 1: RDATA4", "--cycles", "2")
+
+    def test_bad_cycle_options(self):
+        for value in ("1", "34", "two", ""):
+            with self.subTest(value=value), contextlib.redirect_stderr(io.StringIO()):
+                with self.assertRaises(SystemExit) as raised:
+                    read.main([str(self.path), "--cycles", value])
+                self.assertEqual(raised.exception.code, 2)
+
+    def test_deck_in_step_with_its_generator(self):
+        self.assertEqual((FOLDER / "bitline.sp").read_text(), read_deck.deck(read_deck.BITLINE_CYCLES))
+
+    def test_deck_stops_after_the_last_high_phase(self):
+        deck = read_deck.deck(read_deck.BITLINE_CYCLES)
+        self.assertIn(".param tstop={tfirst + 1 * tperiod + thigh}", deck)
+        self.assertIn(".param tstop={tfirst + 33 * tperiod}", read_deck.deck())
 
 
 class Cycles(unittest.TestCase):

@@ -63,17 +63,18 @@ def wordline(waves, vdd, cycle, start, stop):
     return fired[0][1]
 
 
-def measure(waves, vdd):
-    """Worst read access and bitline time in seconds, each with the cycle and bit that give it."""
+def measure(waves, vdd, cycles=len(READS)):
+    """Worst read access and bitline time in seconds, each with the cycle and bit that give it, over the first
+    cycles of READS."""
     half = vdd / 2
     edges = clock_edges(waves, vdd)
-    if len(edges) != len(READS):
-        raise WaveError(f"CLK rises {len(edges)} times, and the deck has {len(READS)} cycles")
+    if len(edges) != cycles:
+        raise WaveError(f"CLK rises {len(edges)} times, and the deck has {cycles} cycles")
     rises = [rise for rise, _ in edges]
     data = expected()
 
     access, bitline = [], []
-    for cycle in range(1, len(READS)):
+    for cycle in range(1, cycles):
         start = rises[cycle]
         stop = rises[cycle + 1] if cycle + 1 < len(rises) else waves.time[-1]
         rwl = wordline(waves, vdd, cycle, start, stop)
@@ -105,8 +106,8 @@ def measure(waves, vdd):
     return max(access), max(bitline)
 
 
-def report(waves, vdd):
-    (access, (cycle, word, bit, value)), (bitline, (cycle_b, word_b, bit_b, _)) = measure(waves, vdd)
+def report(waves, vdd, cycles=len(READS)):
+    (access, (cycle, word, bit, value)), (bitline, (cycle_b, word_b, bit_b, _)) = measure(waves, vdd, cycles)
     return [
         f"# slowest read: cycle {cycle}, word {word}, bit {bit}, reading {value}",
         f"# slowest bitline: cycle {cycle_b}, word {word_b}, bit {bit_b}",
@@ -115,10 +116,20 @@ def report(waves, vdd):
     ]
 
 
-def main(argv=None):
-    args = post_arguments(argparse.ArgumentParser(description=__doc__), argv, "read.txt")
+def cycle_count(text):
+    count = int(text)
+    if not 2 <= count <= len(READS):
+        raise argparse.ArgumentTypeError(f"{text} is not from 2 to {len(READS)}")
+    return count
 
-    return print_figures("read", lambda: report(Waves(args.file), supply(args.vdd)))
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cycles", type=cycle_count, default=len(READS),
+                        help=f"the deck runs the first CYCLES cycles of the read bench (default {len(READS)})")
+    args = post_arguments(parser, argv, "read.txt")
+
+    return print_figures("read", lambda: report(Waves(args.file), supply(args.vdd), args.cycles))
 
 
 if __name__ == "__main__":

@@ -2,7 +2,9 @@
 * Written by tb/regfile/read_deck.py from the cycles in tb/regfile/read.py; run that script after changing either.
 
 * clock and timing, in ns; the inputs of a cycle move tmove after the falling edge before it
-.param thigh=5.5 tlow=5 tfirst=2 tedge=0.1 tmove=0.5 tmax=0.05
+* CLK is low for 7.5 ns: at ss_hot the block's read decode settles up to 7.8 ns after CLK falls (RADDR[0]
+* rising) and CK rises 1.3 ns after CLK, so the published 4.79 ns does not hold on the block (design review, M4).
+.param thigh=5.5 tlow=7.5 tfirst=2 tedge=0.1 tmove=0.5 tmax=0.075
 .param tperiod={thigh + tlow}
 .param tstop={tfirst + 33 * tperiod}
 
@@ -90,7 +92,8 @@ crdata7 rdata7 0 20f
 .ic v(xblock.xsense0.latch)=0 v(xblock.xsense1.latch)={vdd} v(xblock.xsense2.latch)=0 v(xblock.xsense3.latch)={vdd} v(xblock.xsense4.latch)=0 v(xblock.xsense5.latch)={vdd} v(xblock.xsense6.latch)=0 v(xblock.xsense7.latch)={vdd}
 .ic v(xblock.xsense0.latch_b)={vdd} v(xblock.xsense1.latch_b)=0 v(xblock.xsense2.latch_b)={vdd} v(xblock.xsense3.latch_b)=0 v(xblock.xsense4.latch_b)={vdd} v(xblock.xsense5.latch_b)=0 v(xblock.xsense6.latch_b)={vdd} v(xblock.xsense7.latch_b)=0
 
-* A 2 ns maximum step left points 230 ps apart on the RDATA edges and read the smoke run 3 % slow at ss_hot.
+* A 2 ns maximum step left points 230 ps apart on the RDATA edges and read the smoke run 3 % slow at ss_hot;
+* against 50 ps, 75 ps moved cycle 1's figures at ss_hot by 0.2 % (access) and 0.1 % (bitline).
 .tran 50p {tstop * 1n} 0 {tmax * 1n}
 
 .control

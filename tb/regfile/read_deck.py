@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Writes tb/regfile/read.sp from the cycles of tb/regfile/read.py (python3 tb/regfile/read_deck.py)."""
+"""Writes tb/regfile/read.sp, and tb/regfile/bitline.sp from its first cycles, from the cycles of tb/regfile/read.py
+(python3 tb/regfile/read_deck.py)."""
 
 import sys
 from pathlib import Path
@@ -9,16 +10,19 @@ sys.path.insert(0, str(HERE))
 from read import BITS, PRESET, READS, WORDS, writes  # noqa: E402
 
 DECK = HERE / "read.sp"
+BITLINE_DECK = HERE / "bitline.sp"
+# The bitline bench runs cycles 0 and 1 of the read bench and stops at the end of cycle 1's high phase.
+BITLINE_CYCLES = 2
 ADDRESS_BITS = 3
 
 
-def inputs():
-    """Each input pin's value in every cycle, in the block's port order."""
-    written = writes()
-    values = {"we": [1] * len(READS)}
+def inputs(cycles=len(READS)):
+    """Each input pin's value in each of the first cycles, in the block's port order."""
+    written = writes()[:cycles]
+    values = {"we": [1] * cycles}
     values |= {f"waddr{k}": [word >> k & 1 for word, _ in written] for k in reversed(range(ADDRESS_BITS))}
     values |= {f"wdata{k}": [data >> k & 1 for _, data in written] for k in reversed(BITS)}
-    values |= {f"raddr{k}": [word >> k & 1 for word in READS] for k in reversed(range(ADDRESS_BITS))}
+    values |= {f"raddr{k}": [word >> k & 1 for word in READS[:cycles]] for k in reversed(range(ADDRESS_BITS))}
     return values
 
 
@@ -45,18 +49,24 @@ def ic_lines():
     return lines
 
 
-def deck():
-    values = inputs()
+def deck(cycles=len(READS)):
+    """The read deck, or with fewer cycles the bitline deck that ends with the high phase of its last cycle."""
+    values = inputs(cycles)
+    short = cycles < len(READS)
     first_write = writes()[0][1]
     first_read = PRESET[READS[0]]
     lines = [
-        "* regfile_8x8 read access and bitline time, extracted block",
+        (f"* regfile_8x8 bitline time, cycles 0 to {cycles - 1} of read.sp, extracted block" if short
+         else "* regfile_8x8 read access and bitline time, extracted block"),
         f"* Written by tb/regfile/read_deck.py from the cycles in tb/regfile/read.py; run that script after changing either.",
         "",
         "* clock and timing, in ns; the inputs of a cycle move tmove after the falling edge before it",
-        ".param thigh=5.5 tlow=5 tfirst=2 tedge=0.1 tmove=0.5 tmax=0.05",
+        "* CLK is low for 7.5 ns: at ss_hot the block's read decode settles up to 7.8 ns after CLK falls (RADDR[0]",
+        "* rising) and CK rises 1.3 ns after CLK, so the published 4.79 ns does not hold on the block (design review, M4).",
+        ".param thigh=5.5 tlow=7.5 tfirst=2 tedge=0.1 tmove=0.5 tmax=0.075",
         ".param tperiod={thigh + tlow}",
-        f".param tstop={{tfirst + {len(READS)} * tperiod}}",
+        (f".param tstop={{tfirst + {cycles - 1} * tperiod + thigh}}" if short
+         else f".param tstop={{tfirst + {cycles} * tperiod}}"),
         "",
         "* supplies",
         "vvdd vdd 0 {vdd}",
@@ -68,7 +78,7 @@ def deck():
         "xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35",
         ".ends",
         "",
-        f"* CLK, {len(READS)} cycles; the clock buffer's first stage is about 17 fF",
+        f"* CLK, {cycles} cycles; the clock buffer's first stage is about 17 fF",
         "vclk clk_b 0 pulse({vdd} 0 {tfirst * 1n} {tedge * 1n} {tedge * 1n} {(thigh - tedge) * 1n} {tperiod * 1n})",
         "xclk clk_b clk vdd vss input_driver wn=2.52 wp=6",
         "",
@@ -98,7 +108,8 @@ def deck():
         ic("xsense{bit}.latch", first_read),
         ic("xsense{bit}.latch_b", first_read ^ 0xFF),
         "",
-        "* A 2 ns maximum step left points 230 ps apart on the RDATA edges and read the smoke run 3 % slow at ss_hot.",
+        "* A 2 ns maximum step left points 230 ps apart on the RDATA edges and read the smoke run 3 % slow at ss_hot;",
+        "* against 50 ps, 75 ps moved cycle 1's figures at ss_hot by 0.2 % (access) and 0.1 % (bitline).",
         ".tran 50p {tstop * 1n} 0 {tmax * 1n}",
         "",
         ".control",
@@ -117,6 +128,7 @@ def deck():
 
 def main():
     DECK.write_text(deck())
+    BITLINE_DECK.write_text(deck(BITLINE_CYCLES))
     return 0
 
 

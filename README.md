@@ -27,8 +27,9 @@ range 4 to 16, and the block of that depth (`regfile_<N>x8`) is written with eve
 `make test`.
 
 `make signoff-block` runs the whole sign-off, `signoff/regfile_block.toml`: everything that `make signoff` runs,
-and the transient benches of the extracted 8x8 block with the faults that only they catch. One read run of the
-extracted block takes hours of one core, so it is not part of `make test` or CI (`doc/budget.rst`).
+and the read bench of the extracted 8x8 block. One read run of the extracted block takes about two hours of one
+core, so it is not part of `make test` or CI (`doc/budget.rst`). Its open rows are keyed `regfile-block:` in
+`signoff/pending`.
 
 `.ci/run` also runs `cargo fmt --check` (with the settings of `rustfmt.toml`) and
 `cargo clippy --all-targets -- -D warnings` ahead of `make test`.
@@ -58,7 +59,7 @@ which holds every row of the specification not met yet and every part not built 
 | `regfile_wwl_driver` | NAND of SEL and CK and the WWL driver, at the row pitch; clean in DRC, LVS and extraction |
 | `regfile_data_flop`, `regfile_write_driver` | rising-edge WDATA flop and the WBL and WBLB driver, at the column pitch; clean in DRC, LVS and extraction |
 | `guard_ring_empty`, `guard_ring_nfet` | the guard ring primitive around an empty box and around one nfet; clean in DRC (the empty ring has no LVS, see `signoff/pending`) |
-| `regfile_8x8` | the tiled block with its guard ring, pins and LEF (`views/regfile_8x8.lef`); clean in DRC, LVS, extraction and the LEF check; its read bench (`make signoff-block`) fails at ss and 85 C because the decode has not settled when CLK rises (Design review, M4); its pattern and leakage benches are not built yet, see `signoff/pending` |
+| `regfile_8x8` | the tiled block with its guard ring, pins and LEF (`views/regfile_8x8.lef`); clean in DRC, LVS, extraction and the LEF check; its read bench (`make signoff-block`) runs with CLK low for 7.5 ns, because the published minimum low time does not hold on the block (Design review, M4), and its bitline bench runs in CI; its pattern and leakage benches are not built yet, see `signoff/pending` |
 | residue stage | not built yet, see `signoff/pending` |
 
 Design notes are in `doc/`: the bitcell (`doc/bitcell.rst`), the register file's operation, clocking rules and

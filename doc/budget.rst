@@ -98,6 +98,18 @@ Measured figures
      - 1333 s (2 cores)
      - ``taskset -c 0,1 bash .ci/run``, wall time as it prints it, while
        four read runs held cores 2 to 7
+   * - One run of the bitline bench at ``ss_hot`` (20.5 ns, KLU, 75 ps
+       maximum step)
+     - 9 min 38 s, and 25 s to extract the block first
+     - ``signoff sim signoff/regfile.toml bitline --corner ss_hot -j 1``,
+       with five other simulations side by side; times of its run folder's
+       files
+   * - ``.ci/run`` on a clean clone with the bitline bench, the row
+       ``bitline_time`` and all three read-stack faults (commit 294e6da)
+     - 3126 s (2 cores): spec 1724 s, of which the bitline run took
+       14 min 37 s; faults 834 s
+     - ``taskset -c 0,1 bash .ci/run``, wall time as it prints it, while the
+       whole sign-off of signoff/regfile_block.toml held cores 2 to 7
 
 KLU moved no printed figure of the sign-off's runs by more than 0.11 %
 (313 figures of the two runs above; the largest was the rising margin of the
@@ -131,10 +143,13 @@ Runs per sign-off
        ``short_low_phase``)
      - not built
      - 4
-   * - read (``read_access``, ``bitline_time``, the stretch row
-       ``read_access_every_corner`` and two faults)
-     - 7, in signoff/regfile_block.toml only
-     - 7
+   * - read (``read_access``, the stretch row
+       ``read_access_every_corner``)
+     - 5, in signoff/regfile_block.toml only
+     - 5
+   * - bitline (``bitline_time`` and the two width faults)
+     - 3 (``ss_hot``, the nominal block and two patched copies)
+     - 3
    * - read path of the leaf cells (``read_path_access``)
      - 1
      - 1, until the block's read bench replaces it
@@ -162,14 +177,15 @@ decode bench at each corner (six searches of about ten steps, each in two
 orders).
 
 The boundary check runs its 19 transients at ``ss_hot`` one after the
-other, about 14 minutes of one core, and it is the longest bench that CI
-runs. The block's transients are far longer. The sign-off extracts the
-block with every coupling capacitor and every wire resistor, and the
-resulting 14,793 equations take about 0.3 to 0.5 s for each factorisation
-even with KLU, so one simulated ns costs about 26 s of one core with a
-50 ps maximum step. One read run, 33 cycles, took about 2 h 35 min, and the
-read rows need seven of them. Those runs therefore sit in
-signoff/regfile_block.toml, which is run apart from CI, and the pattern
-bench, which must cover 12 corners and temperatures, will face the same cost
-(Design review, M1). CI runs signoff/regfile.toml, whose total is given in
-the table above.
+other, about 14 minutes of one core. The block's transients are far longer.
+The sign-off extracts the block with every coupling capacitor and every wire
+resistor, and the resulting 14,793 equations take about 0.26 s for each
+factorisation even with KLU, so one simulated ns costs about 26 s of one
+core with a 50 ps maximum step and about 16 s with 75 ps. One read run,
+33 cycles, takes about two hours at 75 ps, and the read rows need five of
+them. Those runs therefore sit in signoff/regfile_block.toml, which is run
+apart from CI. The bitline bench, the read bench's first two cycles, takes
+about 10 minutes of one core and runs in CI with its two faults. The
+pattern bench, which must cover 12 corners and temperatures, will face the
+read bench's cost (Design review, M1). CI runs signoff/regfile.toml, whose
+total is given in the table above.

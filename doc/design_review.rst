@@ -75,11 +75,15 @@ Findings
        No fault entry is aimed at ``read_access``. Such an entry would stay
        open, a release run allows nothing open but a spec row out of reach,
        and we will not slow the design to make that row catch the fault.
-     - The layout-only read-stack fault (``read_stack_layout_only``) fails
-       LVS in every sign-off. The two width faults are drawn
-       (``tests/faults``) and clean in DRC and LVS. The row ``bitline_time``
-       and their entries wait for a passing read of the extracted block at
-       ``ss_hot`` (M4), so ``faults:read_stack_min_width`` stays pending.
+     - The bitline time comes from its own bench, the first two cycles of
+       the block's read bench, which fits CI where the read bench does not
+       (M1). Row ``bitline_time`` at ``ss_hot``, at most 538.8 ps (the first
+       figure, 489.8 ps, plus 10 %). In patched copies the narrow driver
+       gives 677.9 ps and the narrow access device 603.0 ps, and they add
+       0.20 and 0.11 ns to the read access (Read path, Read-stack faults).
+       All three faults are entries of signoff/regfile.toml, run in every
+       sign-off, and all three were caught in the clean-clone CI run of
+       commit 294e6da.
    * - R3
      - The first read budget of 1.1 ns counted too few stages. With FO4 at
        0.25 ns (ss, 85 C, PMOS at L = 0.35 um), the flop, predecoder, gate,
@@ -95,9 +99,8 @@ Findings
        from those figures.
      - Read bench on the extracted 8x8 block for ``read_access`` at
        ``ss_hot``, in signoff/regfile_block.toml apart from CI (M1). Its
-       first run fails on the decode (M4). In the cycles where the decode
-       had settled the read took at most 2.591 ns (Read path, Read access of
-       the 8x8 block). FO4 at ss
+       first run failed on the decode (M4); it now runs with CLK low for
+       7.5 ns (Read path, Read access of the 8x8 block). FO4 at ss
        and 85 C and the read path of the extracted leaf cells, with the
        budget redone from them, are in Read path. Our own row
        ``read_path_access`` holds that path to 4 ns at ``ss_hot`` on every
@@ -283,16 +286,23 @@ architecture, and M4 is ours.
        50 ps maximum step one simulated ns of it takes about 26 s of one
        core (the smoke run on the extracted block at ss and 85 C, 37 ns in
        979 s). One run of the read bench, 33 cycles of 10.5 ns, took about
-       2 h 35 min.
+       2 h 35 min. Nearly all of it is factorisation: in a probe run of the
+       read deck's first two cycles at ss and 85 C (ngspice's ``rusage``),
+       KLU's factors held 766,000 non-zeros, 640,000 of them fill-in, each
+       factorisation took about 0.26 s, and each time point took 3.5 Newton
+       iterations.
      - serious
      - KLU for every simulation of the sign-off (no figure moved by more than
-       0.11 %). The read bench reads each word both ways in the fewest
-       cycles its coverage allows. Its runs and its two faults do not fit
-       CI's 60 minutes on two cores, so signoff/regfile_block.toml holds
-       them and is run apart (``make signoff-block``), and in CI the read
-       path of the leaf cells stands in. The pattern bench faces the same
-       cost. Dropping corners or wire resistance was rejected, because each
-       weakens a check.
+       0.11 %). The block's benches take a 75 ps maximum step, which moved
+       no read figure by more than 0.2 % against 50 ps and saves 30 % of
+       the time points. The read bench reads each word both ways in the
+       fewest cycles its coverage allows. Its runs do not fit CI's
+       60 minutes on two cores, so signoff/regfile_block.toml holds them and
+       is run apart (``make signoff-block``), and in CI the read path of the
+       leaf cells stands in for ``read_access``. The bitline row and its
+       faults run in CI on the read bench's first two cycles. The pattern
+       bench faces the same cost. Dropping corners or wire resistance was
+       rejected, because each weakens a check.
      - Run and time budget: the KLU comparison, the block's run times and
        the CI time on two cores.
    * - M3

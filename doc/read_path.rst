@@ -467,7 +467,7 @@ Bitline row
 ``tb/regfile/bitline.sp`` is cycles 0 and 1 of the read deck, ending with
 the high phase of cycle 1: word 0 (0x55) read after word 7 (0xAA), with
 every RDATA bit changing and the write port writing word 4. The same post
-script reads it (``read.py --cycles 2``). It takes about 12 minutes of one
+script reads it (``read.py --cycles 2``). It takes about 10 minutes of one
 core at ``ss_hot``, so it runs in CI, where the read bench cannot. Across the
 32 measured cycles of a read run, the worst bitline time of each word and bit
 lies within 2 ps (tt and fs runs at CLK low 5 ns), so one read of one word
@@ -515,7 +515,10 @@ copy of the project before it builds the views again.
 
 The figures are the bitline bench's at ``ss_hot`` (``signoff sim
 signoff/regfile.toml bitline --corner ss_hot -j 1`` in patched copies of the
-project, each built with ``make views``, on 2026-12-21). As R2 of the design
+project, each built with ``make views``, on 2026-12-21). The sign-off's own
+fault runs gave the same bitline times to 0.1 ps (602.9 and 677.9 ps, both
+over 538.8 ps) in the clean-clone CI run of commit 294e6da, which caught all
+three faults. As R2 of the design
 review expected, the narrow access device slows the bitline less than the
 narrow driver, because it also takes drain capacitance off RBL.
 
@@ -555,8 +558,8 @@ parameters). One cell's 68.7 uA (Bitcell) then discharges 15.9 fF by 0.448 V in 
 SO, with 10.5 fF on it, needs about 180 ps more to reach half VDD by logical
 effort. RWL is also still rising when the figure starts, at half VDD, and
 takes about 100 ps more to open the access device fully (half its 195 ps
-rise, Read budget). The hand figure is 380 ps, against 480 to 490 ps in the
-settled cycles of the failed run above and 449.7 ps on the leaf cells. A
+rise, Read budget). The hand figure is 380 ps, against 489.8 ps from the
+bitline bench at ``ss_hot`` (Bitline row) and 449.7 ps on the leaf cells. A
 bitline time off by a factor of 2 would fall outside it.
 
 Keeper

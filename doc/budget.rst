@@ -110,6 +110,11 @@ Measured figures
        14 min 37 s; faults 834 s
      - ``taskset -c 0,1 bash .ci/run``, wall time as it prints it, while the
        whole sign-off of signoff/regfile_block.toml held cores 2 to 7
+   * - The same after the pending list and notes were brought up to date
+       (commit 17e13a1)
+     - 2547 s (2 cores): spec 1394 s, faults 779 s
+     - the same, with five of the whole sign-off's read runs on cores 2
+       to 7
 
 KLU moved no printed figure of the sign-off's runs by more than 0.11 %
 (313 figures of the two runs above; the largest was the rising margin of the

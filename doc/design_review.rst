@@ -326,8 +326,9 @@ architecture, and M4 is ours.
        shows every stage of its clock and decode 0.1 to 0.7 ns later than on
        the decode bench with estimated loads, and CK rising 1.28 ns after
        CLK against 0.93 ns. A change of RADDR[0] from 0 to 1 settles last,
-       about 7.8 ns after CLK falls, so the block needs about 6.5 ns of CLK
-       low at ss and 85 C.
+       about 7.8 ns after CLK falls. With CLK low for 6.0 ns four cycles
+       read right but the new RWL rises 0.43 ns late; the decode stays out
+       of the read access from about 6.6 ns.
      - serious
      - The read bench runs with CLK low for 7.5 ns, so its figures are the
        read path's alone. The published minimum low time is not changed

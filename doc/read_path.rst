@@ -452,14 +452,21 @@ CLK source on the decode bench), falling unless marked.
 
 Every stage of the block's clock and decode is 0.1 to 0.7 ns later than on
 the decode bench, whose loads are estimates, and its CK rises 0.35 ns later,
-which gives part of that back. With the slowest address change of the failed
-run (RADDR[0] rising, new RSEL at about 7.8 ns after CLK falls) the block
-needs CLK low for about 6.5 ns at ss and 85 C. That figure comes from these
-crossings and is no boundary search. The read bench runs with 7.5 ns, so the
-new word's RSEL is up about 1 ns before CK rises and the read access is the
-read path's alone. The published minimum low time stays as the decode bench
-found it until the pattern bench (``short_low_phase``) searches it on the
-block (Design review, M4).
+which gives part of that back. The slowest address change of the failed run
+is RADDR[0] rising, with the new RSEL at about 7.8 ns after CLK falls.
+
+Cycles 0 to 3 of the read deck at ``ss_hot`` (7 to 0, 0 to 0 and 0 to 1),
+run with ``ngspice -b`` on copies of the whole sign-off's read run folder
+with CLK low for 6.0 and 6.5 ns, read every bit right, and no other word's
+RWL passed a tenth of VDD. In the 0 to 1 cycle the new RWL rose 2.15 ns
+after CLK with 6.0 ns and 1.79 ns with 6.5 ns, against 1.72 ns once the
+decode has settled. The block's decode thus stays out of the read access
+only from about 6.6 ns of CLK low at ss and 85 C, and below that it slows
+the read. These few cycles are no boundary search. The read bench runs with
+7.5 ns, so the new word's RSEL is up about 1 ns before CK rises and the read
+access is the read path's alone. The published minimum low time stays as
+the decode bench found it until the pattern bench (``short_low_phase``)
+searches it on the block (Design review, M4).
 
 Bitline row
 -----------

@@ -256,9 +256,10 @@ These figures do not hold on the drawn block yet. The read bench of the
 extracted 8x8 block fails at ss and 85 C with CLK low for 5 ns and every
 input 4.4 ns ahead of the edge, because the decode has not settled when CLK
 rises. The block's clock and decode are slower than the decode bench's
-estimated loads make them, and from the crossings of a probe run the block
-needs CLK low for about 6.5 ns at ss and 85 C; the read bench runs with
-7.5 ns (Read path, The decode of the block, and Design review, M4). The
+estimated loads make them. In four cycles at ss and 85 C the block read
+right with CLK low for 6.0 ns, but its decode stays out of the read access
+only from about 6.6 ns; the read bench runs with 7.5 ns (Read path, The
+decode of the block, and Design review, M4). The
 minimum low time and the setup times are to be searched again on the block
 by the pattern bench.
 

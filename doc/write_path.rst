@@ -374,5 +374,5 @@ Open points
   be taken again on the extracted 8x8 block, and the pattern bench is to run
   at them (rows ``late_address_capture`` and ``short_low_phase``). On the
   block every stage of the clock and decode is 0.1 to 0.7 ns later, and the
-  read decode needs CLK low for about 6.5 ns at ss and 85 C (Read path, The
-  decode of the block; Design review, M4).
+  read decode stays out of the read access only from about 6.6 ns of CLK low
+  at ss and 85 C (Read path, The decode of the block; Design review, M4).

@@ -98,6 +98,13 @@ Measured figures
      - 1333 s (2 cores)
      - ``taskset -c 0,1 bash .ci/run``, wall time as it prints it, while
        four read runs held cores 2 to 7
+   * - One run of the block's read bench with CLK low for 7.5 ns (33
+       cycles, 431 ns, KLU, 75 ps maximum step)
+     - 2 h 30 min to 2 h 35 min at ``ss_hot``, tt, sf and fs (6258 to 6434
+       time points); 2 h 40 min at ``ff_cold``
+     - the whole sign-off of signoff/regfile_block.toml, ``-j 6`` and
+       pinned to six cores, with CI's run on the other two; times of the
+       run folders' files
    * - One run of the bitline bench at ``ss_hot`` (20.5 ns, KLU, 75 ps
        maximum step)
      - 9 min 38 s, and 25 s to extract the block first
@@ -115,6 +122,14 @@ Measured figures
      - 2547 s (2 cores): spec 1394 s, faults 779 s
      - the same, with five of the whole sign-off's read runs on cores 2
        to 7
+   * - The same again (commit 32f407a)
+     - 2398 s (2 cores): spec 1336 s, faults 615 s
+     - the same, with the whole sign-off's last read run and its faults on
+       cores 2 to 7
+   * - ``signoff run signoff/regfile_block.toml -j 6``, the whole sign-off,
+       on a clean clone (commit 294e6da)
+     - 2 h 50 min: spec 9636 s, faults 589 s; ``SIGNOFF OPEN``
+     - ``taskset -c 2-7``, with CI's runs on cores 0 and 1; wall time
 
 KLU moved no printed figure of the sign-off's runs by more than 0.11 %
 (313 figures of the two runs above; the largest was the rising margin of the

@@ -99,8 +99,9 @@ Findings
        from those figures.
      - Read bench on the extracted 8x8 block for ``read_access`` at
        ``ss_hot``, in signoff/regfile_block.toml apart from CI (M1). Its
-       first run failed on the decode (M4); it now runs with CLK low for
-       7.5 ns (Read path, Read access of the 8x8 block). FO4 at ss
+       first run failed on the decode (M4). With CLK low for 7.5 ns it is
+       met: 2.6052 ns at ``ss_hot`` in the whole sign-off of commit 294e6da
+       (Read path, Read access of the 8x8 block). FO4 at ss
        and 85 C and the read path of the extracted leaf cells, with the
        budget redone from them, are in Read path. Our own row
        ``read_path_access`` holds that path to 4 ns at ``ss_hot`` on every
@@ -303,8 +304,10 @@ architecture, and M4 is ours.
        faults run in CI on the read bench's first two cycles. The pattern
        bench faces the same cost. Dropping corners or wire resistance was
        rejected, because each weakens a check.
-     - Run and time budget: the KLU comparison, the block's run times and
-       the CI time on two cores.
+     - Run and time budget: the KLU comparison, the block's run times (a
+       read run with CLK low for 7.5 ns and a 75 ps step takes about
+       2 h 30 min on a loaded machine) and the CI time on two cores
+       (3126 s and 2547 s with the bitline bench and its faults).
    * - M3
      - The sign-off's decode bench ran input order 0 alone, while the edge
        margins were published for both orders. Order 1 gives the smaller

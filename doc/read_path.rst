@@ -396,7 +396,56 @@ a run folder's deck and netlist, not kept) gave these against the step:
 The benches take 75 ps, which moves neither figure by 1 % and saves 30 % of
 the time points.
 
-The read runs with CLK low for 7.5 ns are those of the whole sign-off (below).
+``read_access`` (at most 4 ns at ``ss_hot``) and the stretch row
+``read_access_every_corner`` are met on the extracted block. The figures are
+those of the whole sign-off, ``signoff run signoff/regfile_block.toml -j 6``
+on a clean clone of commit 294e6da, pinned to six cores, with CI's run on
+the other two. It ended ``SIGNOFF OPEN`` (exit 0) after 2 h 50 min, with
+only the pattern rows and the empty guard ring's LVS open. In every cycle the decode had settled: at ``ss_hot`` the read
+word's RWL rose 1.717 to 1.746 ns after CLK, and no other RWL passed half
+VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read access
+     - Bitline time
+     - Slowest read
+     - Run time
+   * - ss, 85 C
+     - 2.6052 ns
+     - 492.2 ps
+     - word 7, bit 7, reading 1 (cycle 15)
+     - 2 h 31 min
+   * - sf, 27 C
+     - 2.0878 ns
+     - 360.8 ps
+     - word 7, bit 0, reading 1 (cycle 30)
+     - 2 h 35 min
+   * - tt, 27 C
+     - 2.0696 ns
+     - 379.4 ps
+     - word 7, bit 0, reading 1 (cycle 30)
+     - 2 h 30 min
+   * - ff, -40 C
+     - 1.6402 ns
+     - 289.8 ps
+     - word 7, bit 0, reading 1 (cycle 30)
+     - 2 h 40 min
+   * - fs, 27 C
+     - 2.2201 ns
+     - 424.1 ps
+     - word 7, bit 0, reading 1 (cycle 30)
+     - 2 h 31 min
+
+With CLK low for 5 ns the first runs gave 2.567 ns at sf, 2.359 ns at fs and
+2.138 ns at tt: part of each was the decode, which had not settled when CK
+rose. With the decode out of the way sf is again within 20 ps of tt, as on
+the leaf cells (1.731 and 1.698 ns). The block is still 0.36 to 0.41 ns
+slower than the leaf cells with estimated wire at tt, sf and fs, most of it
+in the clock buffer and RWL (RWL 1.72 ns after CLK on the block at ss and
+85 C, 1.36 ns on the leaf cells).
 
 The decode of the block
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -483,7 +532,10 @@ stands for all.
 Our own row ``bitline_time`` holds ``bitline.bitline_ps`` at ``ss_hot`` to
 538.8 ps, the first figure plus 10 %: 489.8 ps in ``signoff sim
 signoff/regfile.toml bitline --corner ss_hot -j 1`` on 2026-12-21, with the
-deck of this landing.
+deck of commit 294e6da, and the same in CI's run of that commit. The read
+bench's worst over its 32 reads at ``ss_hot`` in the whole sign-off,
+492.2 ps (word 7, bit 7, cycle 15), is 0.5 % above it, and its cycle 1 is
+the bitline bench's read.
 
 Read-stack faults
 -----------------
@@ -525,7 +577,8 @@ signoff/regfile.toml bitline --corner ss_hot -j 1`` in patched copies of the
 project, each built with ``make views``, on 2026-12-21). The sign-off's own
 fault runs gave the same bitline times to 0.1 ps (602.9 and 677.9 ps, both
 over 538.8 ps) in the clean-clone CI run of commit 294e6da, which caught all
-three faults. As R2 of the design
+three faults, and the whole sign-off of the same commit caught them again
+(603.1 and 677.9 ps, and LVS). As R2 of the design
 review expected, the narrow access device slows the bitline less than the
 narrow driver, because it also takes drain capacitance off RBL.
 

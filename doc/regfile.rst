@@ -162,7 +162,10 @@ at tt, in a copy of the configuration with ngspice's KLU solver, and gave
 no error and 2.044 ns from CLK to the last RDATA bit. The read path bench
 gives 1.698 ns on the extracted leaf cells at tt, so the drawn block's
 clock and wordline wiring cost about 0.35 ns more than that bench's
-estimates. The read bench of the block will measure this at ss and 85 C.
+estimates. The block's read bench puts its read access at 2.6052 ns at ss
+and 85 C, against the specification's 4 ns, and at 2.07 to 2.22 ns at the
+27 C corners, with CLK low for 7.5 ns (Read path, Read access of the 8x8
+block).
 
 Clocking rules
 --------------

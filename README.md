@@ -59,7 +59,7 @@ which holds every row of the specification not met yet and every part not built 
 | `regfile_wwl_driver` | NAND of SEL and CK and the WWL driver, at the row pitch; clean in DRC, LVS and extraction |
 | `regfile_data_flop`, `regfile_write_driver` | rising-edge WDATA flop and the WBL and WBLB driver, at the column pitch; clean in DRC, LVS and extraction |
 | `guard_ring_empty`, `guard_ring_nfet` | the guard ring primitive around an empty box and around one nfet; clean in DRC (the empty ring has no LVS, see `signoff/pending`) |
-| `regfile_8x8` | the tiled block with its guard ring, pins and LEF (`views/regfile_8x8.lef`); clean in DRC, LVS, extraction and the LEF check; its read bench (`make signoff-block`) runs with CLK low for 7.5 ns, because the published minimum low time does not hold on the block (Design review, M4), and its bitline bench runs in CI; its pattern and leakage benches are not built yet, see `signoff/pending` |
+| `regfile_8x8` | the tiled block with its guard ring, pins and LEF (`views/regfile_8x8.lef`); clean in DRC, LVS, extraction and the LEF check; its read bench (`make signoff-block`) meets the read access, 2.6052 ns at ss and 85 C, with CLK low for 7.5 ns, because the published minimum low time does not hold on the block (Design review, M4); its bitline bench and the three read-stack faults run in CI; its pattern and leakage benches are not built yet, see `signoff/pending` |
 | residue stage | not built yet, see `signoff/pending` |
 
 Design notes are in `doc/`: the bitcell (`doc/bitcell.rst`), the register file's operation, clocking rules and

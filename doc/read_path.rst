@@ -401,9 +401,9 @@ the time points.
 those of the whole sign-off, ``signoff run signoff/regfile_block.toml -j 6``
 on a clean clone of commit 294e6da, pinned to six cores, with CI's run on
 the other two. It ended ``SIGNOFF OPEN`` (exit 0) after 2 h 50 min, with
-only the pattern rows and the empty guard ring's LVS open. In every cycle the decode had settled: at ``ss_hot`` the read
-word's RWL rose 1.717 to 1.746 ns after CLK, and no other RWL passed half
-VDD.
+only the pattern rows and the empty guard ring's LVS open. In every cycle
+the decode had settled: at ``ss_hot`` the read word's RWL rose 1.717 to
+1.746 ns after CLK, and no other RWL passed half VDD.
 
 .. list-table::
    :header-rows: 1
@@ -441,11 +441,14 @@ VDD.
 
 With CLK low for 5 ns the first runs gave 2.567 ns at sf, 2.359 ns at fs and
 2.138 ns at tt: part of each was the decode, which had not settled when CK
-rose. With the decode out of the way sf is again within 20 ps of tt, as on
+rose (in their slowest cycles the read word's RWL rose 0.512, 0.187 and
+0.105 ns later than in their fastest). With the decode out of the way sf is
+again within 20 ps of tt, as on
 the leaf cells (1.731 and 1.698 ns). The block is still 0.36 to 0.41 ns
-slower than the leaf cells with estimated wire at tt, sf and fs, most of it
-in the clock buffer and RWL (RWL 1.72 ns after CLK on the block at ss and
-85 C, 1.36 ns on the leaf cells).
+slower than the leaf cells with estimated wire at tt, sf and fs. At ss and
+85 C the block reads 0.45 ns slower than the leaf cells (2.6052 against
+2.1579 ns in CI's run of commit 32f407a), and 0.36 ns of that is before RWL
+rises (1.72 ns after CLK on the block, 1.36 ns on the leaf cells).
 
 The decode of the block
 ~~~~~~~~~~~~~~~~~~~~~~~

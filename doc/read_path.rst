@@ -532,13 +532,14 @@ core at ``ss_hot``, so it runs in CI, where the read bench cannot. Across the
 lies within 2 ps (tt and fs runs at CLK low 5 ns), so one read of one word
 stands for all.
 
-Our own row ``bitline_time`` holds ``bitline.bitline_ps`` at ``ss_hot`` to
-538.8 ps, the first figure plus 10 %: 489.8 ps in ``signoff sim
-signoff/regfile.toml bitline --corner ss_hot -j 1`` on 2026-12-21, with the
-deck of commit 294e6da, and the same in CI's run of that commit. The read
-bench's worst over its 32 reads at ``ss_hot`` in the whole sign-off,
-492.2 ps (word 7, bit 7, cycle 15), is 0.5 % above it, and its cycle 1 is
-the bitline bench's read.
+The row ``bitline_time`` holds ``bitline.bitline_ps`` at ``ss_hot`` to
+538.8 ps. It began as our own row and is now part of the locked
+specification. Its limit is the first figure plus 10 %: 489.8 ps in
+``signoff sim signoff/regfile.toml bitline --corner ss_hot -j 1`` on
+2026-12-21, with the deck of commit 294e6da, and the same in CI's run of
+that commit. The read bench's worst over its 32 reads at ``ss_hot`` in the
+whole sign-off, 492.2 ps (word 7, bit 7, cycle 15), is 0.5 % above it, and
+its cycle 1 is the bitline bench's read.
 
 Read-stack faults
 -----------------

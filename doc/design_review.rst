@@ -266,7 +266,7 @@ Findings from measurement
 
 These came from side runs on the drawn cells and the tiled block, not from
 reading the plan. M1 and M3 keep the numbering of the design review of the
-architecture, and M4 is ours.
+architecture, and M4 and M5 are ours.
 
 .. list-table::
    :header-rows: 1
@@ -341,3 +341,9 @@ architecture, and M4 is ours.
      - The probe runs and the first read run (Read path, The decode of the
        block); the block's read runs at 7.5 ns (Read path, Read access of
        the 8x8 block).
+   * - M5
+     - At ss and 85 C a write on the extracted block fails with CLK high for
+       2.5 ns and lands with 3.0 ns.
+     - moderate
+     - The write sets the minimum high time, not published yet.
+     - Register file, Timing figures.

@@ -687,9 +687,8 @@ extracted cells, with a resolution of 14.5 ps, from ``signoff sim
 signoff/regfile.toml min_high --corner ss_hot --at cells_drawn=1 -j 1``
 (10 transients). On the schematics it is 0.849 ns (``--schematic --at
 cells_drawn=0``). High times are measured between the 50 % points of CLK,
-with a 3 ns low phase. The datasheet of the block takes this figure again on
-the extracted 8x8 block and publishes it with margin, because it rests on
-the fall of CK, which the real clock load will move.
+with a 3 ns low phase. This is the read's share of the block's minimum CLK
+high time, and a write needs longer (Register file, Timing figures).
 
 A bit holds if RDATA reaches the band within 10 % of VDD of its rail before
 CLK rises again and stays there. RDATA may still be moving when CLK falls,
@@ -717,10 +716,11 @@ than the edges of an FO4 chain.
 Open points
 -----------
 
-* The CK and CKB loads of the write and address cells come from their
-  schematics and the wire between cells is an estimate, so the read access,
-  the bitline time and the minimum high time must be taken again on the
-  extracted block.
+* The read's minimum high time comes from the leaf cells with the CK and
+  CKB loads of the write and address cells taken from their schematics and
+  the wire between cells estimated, so it must be taken again on the
+  extracted block. The read access and the bitline time have been (Read
+  access of the 8x8 block, Bitline row).
 * Each inverter of the clock buffer and the RWL driver takes its gate from
   one poly contact at the end of a bar over all fingers. Wire resistance in
   the four cells, those bars among it, costs about 0.15 ns at ss and 85 C

@@ -181,11 +181,13 @@ late tap CKL from the late clock cell (Write and address path).
   one from a controller flop on the same CLK does, is not taken in the same
   cycle (Design review, C1, row ``late_address_capture``).
 * The datasheet and the Liberty give a minimum CLK low time and setup times
-  for WE, WADDR, WDATA and RADDR as well as the minimum CLK high time, set so
-  that no wordline of an unselected word pulses at the rising edge and the
-  read bitlines are fully precharged. The pattern bench runs at those limits
-  and with inputs that move at the published hold time (Design review, C2,
-  row ``short_low_phase``).
+  for WE, WADDR, WDATA and RADDR, set so that no wordline of an unselected
+  word pulses at the rising edge and the read bitlines are fully
+  precharged. The minimum CLK high time is set by the write, because WBL
+  must reach the cell before WWL falls, and is not published yet (Timing
+  figures). The pattern bench runs at those limits and with inputs that
+  move at the published hold time (Design review, C2, row
+  ``short_low_phase``).
 
 Timing figures
 --------------
@@ -249,11 +251,7 @@ WE and WDATA in one run, WADDR, RADDR and the low time in the other) in a
 copy of the configuration, to share the cores. The published figure is the
 larger of the two corners (``tb/decode/published.txt``). The minimum low time also covers the read
 bitline precharge, which on the extracted read path needs 2.25 ns after
-CLK falls (Read path). The minimum high time is the read's (Read path,
-Minimum CLK high time). The write needs more than that: WBL follows CLK by
-4.56 ns at ss and 85 C on the extracted cells (Write and address path), so
-the high time of a write is left to the pattern bench, and the decode
-bench runs with 4 ns in the meantime.
+CLK falls (Read path).
 
 These figures do not hold on the drawn block yet. The read bench of the
 extracted 8x8 block fails at ss and 85 C with CLK low for 5 ns and every
@@ -265,6 +263,19 @@ only from about 6.6 ns; the read bench runs with 7.5 ns (Read path, The
 decode of the block, and Design review, M4). The
 minimum low time and the setup times are to be searched again on the block
 by the pattern bench.
+
+A read alone needs the high time given in Read path, Minimum CLK high
+time. A write needs more, and the block's minimum CLK high time is not
+published yet. WBL follows CLK by 4.56 ns at ss and 85 C on the extracted
+cells (Write and address path), so the cell is written only while WWL
+stays high after CLK falls, for about 1.9 ns at that corner. At ss and
+85 C a write on the extracted block fails with CLK high for 2.5 ns. In
+that run (CLK low for 7.5 ns, CLK from a ``sky130_fd_sc_hd__clkbuf_8`` and
+the other inputs from ``sky130_fd_sc_hd__buf_2`` at 1.2 V, 20 fF on each
+RDATA pin), 0x5A written into word 0 and 0xA5 into word 1 both keep their
+old contents, and with 3.0 ns both are written and read back right. Our
+benches write with CLK high for 4 ns or more, and the high time of a write
+is left to the pattern bench.
 
 A write and a read of different words in the same cycle are independent. A
 read of the word being written in the same cycle returns undefined data.
